@@ -2,10 +2,12 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+KLAYOUT ?= klayout
+LAYOUTS := second_mixer polyphase
 
-.PHONY: all chain rtl unit test clean
+.PHONY: all chain rtl layout crossings unit test clean
 
-all: rtl
+all: rtl layout
 
 # Sequencer for ngspice's d_cosim (Icarus)
 rtl: build/sequencer_cosim.vvp
@@ -14,14 +16,25 @@ build/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
+# Drawn blocks, one klayout.db script a cell, with the kit's PCells
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+
 # The main job: the whole chain at the typical corner
-chain: rtl
+chain: rtl layout
 	$(SIGNOFF) sim signoff/imagemixer.toml chain --corner tt
+
+# Block benches at the crossings of process, passives, supply and temperature (outside CI)
+crossings:
+	$(PYTHON) tools/crossings.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit
+test: rtl layout unit
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

@@ -53,8 +53,9 @@ xdut vcc 0 vdig rf_p rf_n lo1_p lo1_n lo2_p lo2_n iref if_p if_n test_en sel_i s
 
 * The source EMF is written as well, because IIP3 is quoted in available power.
 .control
+option reltol=3e-4
 save v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 5p 600n
+tran 5p 400n
 wrdata iip3.txt v(rf_src_p,rf_src_n) v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 .endc

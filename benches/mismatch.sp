@@ -1,141 +1,113 @@
-Mismatch bench body: each block once per sample, for the chip model
-* tools/mismatch.py puts the kit header and the cells ahead of this. Three separate
-* instances keep each analysis short: the first stage with its real load, the second
-* stage alone, and the load network of the second stage for .ac.
+Mismatch bench body: the whole signal path once per sample, for the chip model
+* tools/mismatch.py puts the kit header and the cells ahead of this. One instance of
+* every block serves all three analyses, so each parameter of the model comes from
+* the same draw and sees its real source and load. The test taps are left out: off,
+* they load if2i_p and if2q_p alike with their base capacitance.
 
-.param vdig=1.2 rf_emf=4.47m lo_emf=0.447 drive=6m
-.param rf_on=1 lo1_on=1 drive_on=0 inject_i=0 inject_q=0
+.param vdig=1.2 rf_emf=4.47m lo_emf=0.447 drive=12u
+.param rf_on=1 lo1_on=1 lo2_on=0 drive_on=0 inject_i=0 inject_q=0
 
 vcc vcc 0 {vdd}
-
-* First stage: LO1 phases and path gains, loaded by a second mixer
 iref 0 iref 100u
 xbias 0 iref vbn bias
-vrfp rf_src_p 0 sin(0 {rf_emf*rf_on} 5.9g)
-vrfn rf_src_n 0 sin(0 {-rf_emf*rf_on} 5.9g)
+
+* RF: the desired channel at 5.9 GHz and a first-image tone at 4.8 GHz share the
+* run. The image tone comes out at 600 MHz, so both IF1 tones and every mix of the
+* two with LO1 repeat in 10 ns.
+vrfp rf_a_p 0 sin(0 {rf_emf*rf_on} 5.9g)
+vrfn rf_a_n 0 sin(0 {-rf_emf*rf_on} 5.9g)
+vimp rf_src_p rf_a_p sin(0 {rf_emf*rf_on} 4.8g)
+vimn rf_src_n rf_a_n sin(0 {-rf_emf*rf_on} 4.8g)
 rrfp rf_src_p rf_p 50
 rrfn rf_src_n rf_n 50
+
+* LO1 and LO2
 vlo1p lo1_src_p 0 sin(0 {lo_emf*lo1_on} 5.4g)
 vlo1n lo1_src_n 0 sin(0 {-lo_emf*lo1_on} 5.4g)
 rlo1p lo1_src_p lo1_p 50
 rlo1n lo1_src_n lo1_n 50
+vlo2p lo2_src_p 0 sin(0 {lo_emf*lo2_on} 490meg)
+vlo2n lo2_src_n 0 sin(0 {-lo_emf*lo2_on} 490meg)
+rlo2p lo2_src_p lo2_p 50
+rlo2n lo2_src_n lo2_n 50
+
+* Signal path as in the chip
 xlo1 vcc 0 vbn lo1_p lo1_n lo1i_p lo1i_n lo1q_p lo1q_n lo1_quadrature
+xlo2 vcc 0 vbn lo2_p lo2_n lo2i_p lo2i_n lo2q_p lo2q_n lo2_quadrature
 xmix1 vcc 0 vbn rf_p rf_n lo1i_p lo1i_n lo1q_p lo1q_n if1i_p if1i_n if1q_p if1q_n first_mixer
-rlo2a lo2_still 0 50
-xmix2a vcc 0 vbn 0 if1i_p if1i_n if1q_p if1q_n lo2_still lo2_still lo2_still lo2_still a2i_p a2i_n a2q_p a2q_n second_mixer
+xmix2 vcc 0 vbn 0 if1i_p if1i_n if1q_p if1q_n lo2i_p lo2i_n lo2q_p lo2q_n if2i_p if2i_n if2q_p if2q_n second_mixer
+xpoly if2i_p if2q_n if2i_n if2q_p ppi_p ppq_p ppi_n ppq_n 0 polyphase
+xbuf vcc 0 vbn ppi_p ppi_n ppq_p ppq_n if_p if_n if_buffer
+rload if_p if_n 1k
+cload if_p if_n 2p
 
-* Second stage alone: LO2 phases and core transconductances. IF1 I is driven at
-* 500 MHz and IF1 Q at 510 MHz, so one run separates the cores at 10 and 20 MHz.
-irefb 0 irefb 100u
-xbiasb 0 irefb vbnb bias
-vlobp lob_src_p 0 sin(0 {lo_emf} 490meg)
-vlobn lob_src_n 0 sin(0 {-lo_emf} 490meg)
-rlobp lob_src_p lob_p 50
-rlobn lob_src_n lob_n 50
-xlo2b vcc 0 vbnb lob_p lob_n bi_p bi_n bq_p bq_n lo2_quadrature
-vdip di_src_p 0 sin({vdd-0.37} {drive*drive_on} 500meg)
-vdin di_src_n 0 sin({vdd-0.37} {-drive*drive_on} 500meg)
-vdqp dq_src_p 0 sin({vdd-0.37} {drive*drive_on} 510meg)
-vdqn dq_src_n 0 sin({vdd-0.37} {-drive*drive_on} 510meg)
-rdip di_src_p b1i_p 500
-rdin di_src_n b1i_n 500
-rdqp dq_src_p b1q_p 500
-rdqn dq_src_n b1q_n 500
-xmix2b vcc 0 vbnb 0 b1i_p b1i_n b1q_p b1q_n bi_p bi_n bq_p bq_n b2i_p b2i_n b2q_p b2q_n second_mixer
-ibip 0 b2i_p dc 0 ac {inject_i}
-ibin b2i_n 0 dc 0 ac {inject_i}
-ibqp 0 b2q_p dc 0 ac {inject_q}
-ibqn b2q_n 0 dc 0 ac {inject_q}
+* IF1 drive of the second stage, into the first mixer's loads: I and Q in
+* quadrature as the chip drives them, at 500 MHz for the upper sideband (out at
+* 10 MHz) and at 470 MHz for the lower one (out at 20 MHz). Q leads by starting
+* three quarters of a period late: started at its peak, the step through the
+* couplers read as a 0.2 % error of the two Q-driven cores.
+idip 0 if1i_p sin(0 {drive*drive_on} 500meg 0 0 0)
+idin if1i_n 0 sin(0 {drive*drive_on} 500meg 0 0 0)
+idqp 0 if1q_p sin(0 {drive*drive_on} 500meg 1.5n 0 0)
+idqn if1q_n 0 sin(0 {drive*drive_on} 500meg 1.5n 0 0)
+ilip 0 if1i_p sin(0 {drive*drive_on} 470meg 0 0 0)
+ilin if1i_n 0 sin(0 {drive*drive_on} 470meg 0 0 0)
+ilqp 0 if1q_p sin(0 {drive*drive_on} 470meg {0.75/470meg} 0 0)
+ilqn if1q_n 0 sin(0 {drive*drive_on} 470meg {0.75/470meg} 0 0)
 
-* Load network of the second stage, wired as in the chip, by .ac. The test taps
-* are left out: off, they load only if2i_p and if2q_p with their base capacitance.
-irefc 0 irefc 100u
-xbiasc 0 irefc vbnc bias
-vc1 c1_src 0 {vdd-0.37}
-rc1ip c1_src c1i_p 500
-rc1in c1_src c1i_n 500
-rc1qp c1_src c1q_p 500
-rc1qn c1_src c1q_n 500
-rclo c_lo 0 50
-xmix2c vcc 0 vbnc 0 c1i_p c1i_n c1q_p c1q_n c_lo c_lo c_lo c_lo c2i_p c2i_n c2q_p c2q_n second_mixer
-xpolyc c2i_p c2q_n c2i_n c2q_p cpi_p cpq_p cpi_n cpq_n 0 polyphase
-xbufc vcc 0 vbnc cpi_p cpi_n cpq_p cpq_n cif_p cif_n if_buffer
-rcload cif_p cif_n 1k
-ccload cif_p cif_n 2p
-icip 0 c2i_p dc 0 ac {inject_i}
-icin c2i_n 0 dc 0 ac {inject_i}
-icqp 0 c2q_p dc 0 ac {inject_q}
-icqn c2q_n 0 dc 0 ac {inject_q}
+* Unit currents into the second-stage loads for the .ac runs
+iip 0 if2i_p dc 0 ac {inject_i}
+iin if2i_n 0 dc 0 ac {inject_i}
+iqp 0 if2q_p dc 0 ac {inject_q}
+iqn if2q_n 0 dc 0 ac {inject_q}
 
 .control
-* First stage: 10 ns to settle, 10 ns window
+* First stage, LO2 at rest: 5 ns to settle, 10 ns window
 save v(rf_p) v(rf_n) v(if1i_p) v(if1i_n) v(if1q_p) v(if1q_n) v(xmix1.qi_p) v(xmix1.qi_n) v(xmix1.qq_p) v(xmix1.qq_n)
-tran 5p 20n
+tran 5p 15n
 wrdata first_stage.txt v(rf_p,rf_n) v(if1i_p,if1i_n) v(if1q_p,if1q_n) v(xmix1.qi_p,xmix1.qi_n) v(xmix1.qq_p,xmix1.qq_n)
 rusage time
 
-* Second stage, RF and LO1 at DC: 30 ns to settle, 100 ns window
+* Second stage, RF and LO1 at rest: 30 ns to settle, 100 ns window. Each core's
+* differential output current is taken as the current that it pushes into its
+* own out_p, the sign of the unit currents of the .ac runs below. The quads are
+* named as in the flat extraction of the drawn block (xii_xq1); tools/mismatch.py
+* turns the names back when the schematic is simulated.
 alterparam rf_on=0
 alterparam lo1_on=0
+alterparam lo2_on=1
 alterparam drive_on=1
 reset
-save v(b1i_p) v(b1i_n) v(b1q_p) v(b1q_n) v(b2i_p) v(b2i_n) v(b2q_p) v(b2q_n) v(xmix2b.li_p) v(xmix2b.li_n) v(xmix2b.lq_p) v(xmix2b.lq_n)
+save v(if1i_p) v(if1i_n) v(if1q_p) v(if1q_n) v(xmix2.li_p) v(xmix2.li_n) v(xmix2.lq_p) v(xmix2.lq_n)
+save @q.xmix2.xii_xq1.qnpn13g2[ic] @q.xmix2.xii_xq2.qnpn13g2[ic] @q.xmix2.xii_xq3.qnpn13g2[ic] @q.xmix2.xii_xq4.qnpn13g2[ic]
+save @q.xmix2.xqq_xq1.qnpn13g2[ic] @q.xmix2.xqq_xq2.qnpn13g2[ic] @q.xmix2.xqq_xq3.qnpn13g2[ic] @q.xmix2.xqq_xq4.qnpn13g2[ic]
+save @q.xmix2.xiq_xq1.qnpn13g2[ic] @q.xmix2.xiq_xq2.qnpn13g2[ic] @q.xmix2.xiq_xq3.qnpn13g2[ic] @q.xmix2.xiq_xq4.qnpn13g2[ic]
+save @q.xmix2.xqi_xq1.qnpn13g2[ic] @q.xmix2.xqi_xq2.qnpn13g2[ic] @q.xmix2.xqi_xq3.qnpn13g2[ic] @q.xmix2.xqi_xq4.qnpn13g2[ic]
 tran 20p 130n
-wrdata second_stage.txt v(b1i_p,b1i_n) v(b1q_p,b1q_n) v(b2i_p,b2i_n) v(b2q_p,b2q_n) v(xmix2b.li_p,xmix2b.li_n) v(xmix2b.lq_p,xmix2b.lq_n)
+let j_ii = (@q.xmix2.xii_xq2.qnpn13g2[ic] + @q.xmix2.xii_xq3.qnpn13g2[ic] - @q.xmix2.xii_xq1.qnpn13g2[ic] - @q.xmix2.xii_xq4.qnpn13g2[ic]) / 2
+let j_qq = (@q.xmix2.xqq_xq2.qnpn13g2[ic] + @q.xmix2.xqq_xq3.qnpn13g2[ic] - @q.xmix2.xqq_xq1.qnpn13g2[ic] - @q.xmix2.xqq_xq4.qnpn13g2[ic]) / 2
+let j_iq = (@q.xmix2.xiq_xq2.qnpn13g2[ic] + @q.xmix2.xiq_xq3.qnpn13g2[ic] - @q.xmix2.xiq_xq1.qnpn13g2[ic] - @q.xmix2.xiq_xq4.qnpn13g2[ic]) / 2
+let j_qi = (@q.xmix2.xqi_xq2.qnpn13g2[ic] + @q.xmix2.xqi_xq3.qnpn13g2[ic] - @q.xmix2.xqi_xq1.qnpn13g2[ic] - @q.xmix2.xqi_xq4.qnpn13g2[ic]) / 2
+wrdata second_stage.txt v(if1i_p,if1i_n) v(if1q_p,if1q_n) j_ii j_qq j_iq j_qi v(xmix2.li_p,xmix2.li_n) v(xmix2.lq_p,xmix2.lq_n)
 rusage time
 
-* Load networks at 10 and 20 MHz, one unit current pattern at a time
+* Load network at 10 MHz, everything at rest, one unit current pattern at a time
+alterparam lo2_on=0
 alterparam drive_on=0
 alterparam inject_i=1
 reset
 ac lin 1 10meg 10meg
-let zi = v(b2i_p) - v(b2i_n)
-let zq = v(b2q_p) - v(b2q_n)
-let out = v(cif_p) - v(cif_n)
-let zi_re = real(zi)
-let zi_im = imag(zi)
-let zq_re = real(zq)
-let zq_im = imag(zq)
+let out = v(if_p) - v(if_n)
 let out_re = real(out)
 let out_im = imag(out)
-echo "ac_i_10 $&zi_re $&zi_im $&zq_re $&zq_im $&out_re $&out_im"
-reset
-ac lin 1 20meg 20meg
-let zi = v(b2i_p) - v(b2i_n)
-let zq = v(b2q_p) - v(b2q_n)
-let out = v(cif_p) - v(cif_n)
-let zi_re = real(zi)
-let zi_im = imag(zi)
-let zq_re = real(zq)
-let zq_im = imag(zq)
-let out_re = real(out)
-let out_im = imag(out)
-echo "ac_i_20 $&zi_re $&zi_im $&zq_re $&zq_im $&out_re $&out_im"
+echo "ac_i $&out_re $&out_im"
 alterparam inject_i=0
 alterparam inject_q=1
 reset
 ac lin 1 10meg 10meg
-let zi = v(b2i_p) - v(b2i_n)
-let zq = v(b2q_p) - v(b2q_n)
-let out = v(cif_p) - v(cif_n)
-let zi_re = real(zi)
-let zi_im = imag(zi)
-let zq_re = real(zq)
-let zq_im = imag(zq)
+let out = v(if_p) - v(if_n)
 let out_re = real(out)
 let out_im = imag(out)
-echo "ac_q_10 $&zi_re $&zi_im $&zq_re $&zq_im $&out_re $&out_im"
-reset
-ac lin 1 20meg 20meg
-let zi = v(b2i_p) - v(b2i_n)
-let zq = v(b2q_p) - v(b2q_n)
-let out = v(cif_p) - v(cif_n)
-let zi_re = real(zi)
-let zi_im = imag(zi)
-let zq_re = real(zq)
-let zq_im = imag(zq)
-let out_re = real(out)
-let out_im = imag(out)
-echo "ac_q_20 $&zi_re $&zi_im $&zq_re $&zq_im $&out_re $&out_im"
+echo "ac_q $&out_re $&out_im"
 .endc
 .end

@@ -51,8 +51,10 @@ cload if_p if_n 2p
 xdut vcc 0 vdig rf_p rf_n lo1_p lo1_n lo2_p lo2_n iref if_p if_n test_en sel_i sel_q test_pin imagemixer
 
 .control
-* Gilbert stacks and the outputs their quads drive
-set stacks = ( xmix1.xcelli xmix1.xcellq xmix2.xii xmix2.xqq xmix2.xiq xmix2.xqi )
+* Gilbert stacks and the outputs their quads drive. Each name ends in the
+* separator of its nets: the drawn second mixer is simulated flat from its
+* extraction, where xii/em_p becomes xii_em_p.
+set stacks = ( xmix1.xcelli. xmix1.xcellq. xmix2.xii_ xmix2.xqq_ xmix2.xiq_ xmix2.xqi_ )
 set stack_outputs = ( if1i if1q if2i if2i if2q if2q )
 
 * LO limiters and their follower outputs
@@ -61,7 +63,7 @@ set limiter_outputs = ( lo1i lo1q lo2i lo2q )
 
 * Saved nodes
 foreach stack $stacks
-  save xdut.{$stack}.em_p xdut.{$stack}.em_n xdut.{$stack}.deg_p xdut.{$stack}.deg_n
+  save xdut.{$stack}em_p xdut.{$stack}em_n xdut.{$stack}deg_p xdut.{$stack}deg_n
 end
 foreach limiter $limiters
   save xdut.{$limiter}.col_p xdut.{$limiter}.col_n xdut.{$limiter}.tail xdut.{$limiter}.follower_supply
@@ -89,13 +91,13 @@ repeat 6
   set output = $stack_outputs[$&k]
   foreach side p n
     foreach emitter em_p em_n
-      let vce = v(xdut.{$output}_$side) - v({$stack}.$emitter)
+      let vce = v(xdut.{$output}_$side) - v({$stack}$emitter)
       let vce_max_v = vce_max_v + (vecmax(vce) gt vce_max_v) * (vecmax(vce) - vce_max_v)
       let vce_min_v = vce_min_v + (vecmin(vce) lt vce_min_v) * (vecmin(vce) - vce_min_v)
     end
   end
   foreach side p n
-    let vce = v({$stack}.em_$side) - v({$stack}.deg_$side)
+    let vce = v({$stack}em_$side) - v({$stack}deg_$side)
     let vce_max_v = vce_max_v + (vecmax(vce) gt vce_max_v) * (vecmax(vce) - vce_max_v)
     let vce_min_v = vce_min_v + (vecmin(vce) lt vce_min_v) * (vecmin(vce) - vce_min_v)
   end

@@ -11,10 +11,8 @@ xq5 em_p in_p deg_p gnd npn13G2 Nx=1 $ IF1 pair
 xq6 em_n in_n deg_n gnd npn13G2 Nx=1
 xre1 deg_p tail gnd rppd w=2u l=1.28u b=0 $ 182 ohm, 0.1 V of degeneration
 xre2 deg_n tail gnd rppd w=2u l=1.28u b=0
-xmt tail tail_gate gnd gnd sg13_hv_nmos w=110u l=1u ng=22 ad=19p as=20p pd=138u ps=144u $ 11 units, 1.1 mA
-
-xw1 em_p gnd cparasitic c=4f
-xw2 em_n gnd cparasitic c=4f
+* Four fingers of 27.5 um, so the extracted core has four tail devices rather than 22
+xmt tail tail_gate gnd gnd sg13_hv_nmos w=110u l=1u ng=4 ad=20.9p as=29.15p pd=111.5u ps=167.1u $ 11 units, 1.1 mA
 .ends second_mixer_core
 
 .subckt second_mixer vcc gnd vbn test_hv if1i_p if1i_n if1q_p if1q_n lo2i_p lo2i_n lo2q_p lo2q_n if2i_p if2i_n if2q_p if2q_n
@@ -80,13 +78,4 @@ xii gnd vbn li_p li_n ii_p ii_n if2i_p if2i_n second_mixer_core
 xqq gnd vbn_sw lq_p lq_n qq_p qq_n if2i_n if2i_p second_mixer_core
 xiq gnd vbn_sw lq_p lq_n iq_p iq_n if2q_p if2q_n second_mixer_core
 xqi gnd vbn li_p li_n qi_p qi_n if2q_p if2q_n second_mixer_core
-
-xw1 if2i_p gnd cparasitic c=30f $ taps, polyphase and dummies
-xw2 if2i_n gnd cparasitic c=30f
-xw3 if2q_p gnd cparasitic c=30f
-xw4 if2q_n gnd cparasitic c=30f
-xw5 li_p gnd cparasitic c=10f
-xw6 li_n gnd cparasitic c=10f
-xw7 lq_p gnd cparasitic c=10f
-xw8 lq_n gnd cparasitic c=10f
 .ends second_mixer

@@ -1,10 +1,9 @@
 `timescale 1ns / 1ps
 // Phasor model of the downconverter. Block gains measured on the transistors come in as plusargs
-// (each complex value as NAME_re and NAME_im); the model works out the 10 MHz output for the desired
-// channel and both images, and prints both rejections. Every mixer keeps the sideband it is given:
-// a tone above its LO comes out as x conj(L), one below as conj(x) L, so the LO phases enter the
-// image paths with the opposite sign. Summed over the four cores this is the A zL + B z*L* + C zL* + D z*L
-// decomposition, whose coefficients are printed as well.
+// (each complex value as NAME_re and NAME_im), one set for each sideband that a case uses: a tone
+// above its LO comes out as g x, one below it as g conj(x). The model works out the 10 MHz output
+// for the desired channel and both images and prints both rejections, and the core gains with
+// their LO2 phases taken out give the A zL + B z*L* + C zL* + D z*L coefficients.
 module imagemixer_model;
 
   // Complex arithmetic on (re, im) pairs
@@ -25,11 +24,6 @@ module imagemixer_model;
     im = (ai * br - ar * bi) / scale;
   endtask
 
-  // L / conj(L): turns a gain measured on the upper sideband into the lower one's
-  task automatic sideband_turn(input real lr, input real li, output real re, output real im);
-    divide(lr, li, lr, -li, re, im);
-  endtask
-
   task automatic parameter_pair(input string name, output real re, output real im);
     if (!$value$plusargs({name, "_re=%f"}, re) || !$value$plusargs({name, "_im=%f"}, im))
       $fatal(1, "model: parameter %s is missing", name);
@@ -37,57 +31,52 @@ module imagemixer_model;
   endtask
 
   // Measured blocks
-  real lo1_i_re, lo1_i_im, lo1_q_re, lo1_q_im;          // LO1 at the first-mixer quad bases
-  real h_i_re, h_i_im, h_q_re, h_q_im;                  // RF pins to IF1, desired sideband
+  real h_i_re, h_i_im, h_q_re, h_q_im;                  // RF to IF1, RF above LO1
+  real g_i_re, g_i_im, g_q_re, g_q_im;                  // RF to IF1, RF below LO1
   real lo2_i_re, lo2_i_im, lo2_q_re, lo2_q_im;          // LO2 at the second-mixer quad bases
-  real k_ii_re, k_ii_im, k_iq_re, k_iq_im;              // IF1 I to IF2 I and Q, upper sideband
-  real k_qq_re, k_qq_im, k_qi_re, k_qi_im;              // IF1 Q to IF2 I and Q, upper sideband
+  real k_ii_re, k_ii_im, k_iq_re, k_iq_im;              // IF1 I to IF2 I and Q, IF1 above LO2
+  real k_qq_re, k_qq_im, k_qi_re, k_qi_im;              // IF1 Q to IF2 I and Q, IF1 above LO2
+  real m_ii_re, m_ii_im, m_iq_re, m_iq_im;              // the same with IF1 below LO2
+  real m_qq_re, m_qq_im, m_qi_re, m_qi_im;
   real t_i_re, t_i_im, t_q_re, t_q_im;                  // polyphase and IF buffer, IF2 I and Q to the load
   real floor_db;
 
-  // One case through the chain
+  // One case through the chain, for a unit RF phasor at the pins
   task automatic chain(input bit rf_below_lo1, input bit if1_below_lo2, output real re, output real im);
-    real x_i_re, x_i_im, x_q_re, x_q_im, turn_re, turn_im;
-    real g_re, g_im, a_re, a_im, i2_re, i2_im, q2_re, q2_im, p_re, p_im;
+    real x_i_re, x_i_im, x_q_re, x_q_im, g_re, g_im;
+    real i2_re, i2_im, q2_re, q2_im, p_re, p_im;
 
-    // IF1 phasors for a unit RF phasor at the pins
-    x_i_re = h_i_re; x_i_im = h_i_im;
-    x_q_re = h_q_re; x_q_im = h_q_im;
     if (rf_below_lo1) begin
-      sideband_turn(lo1_i_re, lo1_i_im, turn_re, turn_im);
-      multiply(h_i_re, h_i_im, turn_re, turn_im, x_i_re, x_i_im);
-      sideband_turn(lo1_q_re, lo1_q_im, turn_re, turn_im);
-      multiply(h_q_re, h_q_im, turn_re, turn_im, x_q_re, x_q_im);
+      x_i_re = g_i_re; x_i_im = g_i_im;
+      x_q_re = g_q_re; x_q_im = g_q_im;
+    end else begin
+      x_i_re = h_i_re; x_i_im = h_i_im;
+      x_q_re = h_q_re; x_q_im = h_q_im;
     end
 
-    // Second stage: I = II + QQ, Q = IQ + QI as wired (signs are in the k)
+    // Second stage: I = II + QQ, Q = IQ + QI as wired (the signs are in the gains)
     if (if1_below_lo2) begin
       x_i_im = -x_i_im;
       x_q_im = -x_q_im;
+      multiply(m_ii_re, m_ii_im, x_i_re, x_i_im, i2_re, i2_im);
+      multiply(m_qq_re, m_qq_im, x_q_re, x_q_im, g_re, g_im);
+      i2_re += g_re; i2_im += g_im;
+      multiply(m_iq_re, m_iq_im, x_i_re, x_i_im, q2_re, q2_im);
+      multiply(m_qi_re, m_qi_im, x_q_re, x_q_im, g_re, g_im);
+      q2_re += g_re; q2_im += g_im;
+    end else begin
+      multiply(k_ii_re, k_ii_im, x_i_re, x_i_im, i2_re, i2_im);
+      multiply(k_qq_re, k_qq_im, x_q_re, x_q_im, g_re, g_im);
+      i2_re += g_re; i2_im += g_im;
+      multiply(k_iq_re, k_iq_im, x_i_re, x_i_im, q2_re, q2_im);
+      multiply(k_qi_re, k_qi_im, x_q_re, x_q_im, g_re, g_im);
+      q2_re += g_re; q2_im += g_im;
     end
-    core(k_ii_re, k_ii_im, lo2_i_re, lo2_i_im, if1_below_lo2, x_i_re, x_i_im, i2_re, i2_im);
-    core(k_qq_re, k_qq_im, lo2_q_re, lo2_q_im, if1_below_lo2, x_q_re, x_q_im, g_re, g_im);
-    i2_re += g_re; i2_im += g_im;
-    core(k_iq_re, k_iq_im, lo2_q_re, lo2_q_im, if1_below_lo2, x_i_re, x_i_im, q2_re, q2_im);
-    core(k_qi_re, k_qi_im, lo2_i_re, lo2_i_im, if1_below_lo2, x_q_re, x_q_im, g_re, g_im);
-    q2_re += g_re; q2_im += g_im;
 
     // Polyphase and IF buffer
     multiply(t_i_re, t_i_im, i2_re, i2_im, re, im);
     multiply(t_q_re, t_q_im, q2_re, q2_im, p_re, p_im);
     re += p_re; im += p_im;
-  endtask
-
-  // One core: k x above its LO, k (L / conj L) conj(x) below (x is already conjugated by the caller)
-  task automatic core(input real kr, input real ki, input real lr, input real li, input bit below,
-                      input real xr, input real xi, output real re, output real im);
-    real turn_re, turn_im, g_re, g_im;
-    g_re = kr; g_im = ki;
-    if (below) begin
-      sideband_turn(lr, li, turn_re, turn_im);
-      multiply(kr, ki, turn_re, turn_im, g_re, g_im);
-    end
-    multiply(g_re, g_im, xr, xi, re, im);
   endtask
 
   // Core gain pattern, from the core gains with their LO phases taken out (II, QQ, QI, IQ)
@@ -123,16 +112,20 @@ module imagemixer_model;
   real irr1_db, irr2_db;
 
   initial begin
-    parameter_pair("lo1_i", lo1_i_re, lo1_i_im);
-    parameter_pair("lo1_q", lo1_q_re, lo1_q_im);
     parameter_pair("h_i", h_i_re, h_i_im);
     parameter_pair("h_q", h_q_re, h_q_im);
+    parameter_pair("g_i", g_i_re, g_i_im);
+    parameter_pair("g_q", g_q_re, g_q_im);
     parameter_pair("lo2_i", lo2_i_re, lo2_i_im);
     parameter_pair("lo2_q", lo2_q_re, lo2_q_im);
     parameter_pair("k_ii", k_ii_re, k_ii_im);
     parameter_pair("k_iq", k_iq_re, k_iq_im);
     parameter_pair("k_qq", k_qq_re, k_qq_im);
     parameter_pair("k_qi", k_qi_re, k_qi_im);
+    parameter_pair("m_ii", m_ii_re, m_ii_im);
+    parameter_pair("m_iq", m_iq_re, m_iq_im);
+    parameter_pair("m_qq", m_qq_re, m_qq_im);
+    parameter_pair("m_qi", m_qi_re, m_qi_im);
     parameter_pair("t_i", t_i_re, t_i_im);
     parameter_pair("t_q", t_q_re, t_q_im);
     if (!$value$plusargs("pass_db=%f", floor_db)) $fatal(1, "model: pass_db is missing");

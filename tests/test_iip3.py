@@ -26,9 +26,9 @@ def uneven_time(start, stop, step, seed=3):
     return time[time <= stop * 1.01]
 
 
-def write_run(folder, emf_levels, output, stop=600e-9):
+def write_run(folder, emf_levels, output, stop=400e-9):
     """A wrdata file of source EMF, RF pins and IF load, and the log line that cpu_seconds reads."""
-    time = uneven_time(395e-9, stop, 4e-12)
+    time = uneven_time(195e-9, stop, 4e-12)
     emf = sum(level * np.cos(2 * math.pi * frequency * time + 0.3)
               for level, frequency in zip(emf_levels, iip3.RF_TONES))
     pins = PINS * emf + 0.05 * np.cos(2 * math.pi * 5.4e9 * time)
@@ -122,7 +122,7 @@ def test_garbled_run_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     levels = [emf_of(-40)] * 2
-    write_run(tmp_path, levels, cubic(levels, -5.0), stop=500e-9)
+    write_run(tmp_path, levels, cubic(levels, -5.0), stop=300e-9)
     with pytest.raises(measure.MeasureError, match="outside"):
         iip3.iip3_figures(tmp_path)
 

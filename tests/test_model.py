@@ -11,9 +11,26 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # Ideal blocks: Q lags I by 90 degrees on both LOs, I = II - QQ and Q = IQ + QI,
-# and a load network that passes Q = +j I.
-IDEAL = {"lo1_i": 1, "lo1_q": -1j, "h_i": 1, "h_q": 1j, "lo2_i": 1, "lo2_q": -1j,
-         "k_ii": 1, "k_qq": -1j, "k_iq": 1j, "k_qi": 1, "t_i": 0.5, "t_q": -0.5j}
+# and a load network that passes Q = +j I. A mixer with path gain c and LO phasor L
+# gives c conj(L) on its upper sideband and c L on its lower one.
+LO1 = {"i": 1, "q": -1j}
+LO2 = {"i": 1, "q": -1j}
+CORES = {"ii": (1, "i"), "qq": (-1, "q"), "iq": (1, "q"), "qi": (1, "i")}
+
+
+def ideal(lo1=LO1, lo2=LO2, cores=None):
+    cores = {name: sign for name, (sign, _) in CORES.items()} | (cores or {})
+    values = {"lo2_i": lo2["i"], "lo2_q": lo2["q"], "t_i": 0.5, "t_q": -0.5j}
+    for path in ("i", "q"):
+        values[f"h_{path}"] = complex(lo1[path]).conjugate()
+        values[f"g_{path}"] = lo1[path]
+    for name, (_, phase) in CORES.items():
+        values[f"k_{name}"] = cores[name] * complex(lo2[phase]).conjugate()
+        values[f"m_{name}"] = cores[name] * lo2[phase]
+    return values
+
+
+IDEAL = ideal()
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +48,7 @@ def run(model, values, floor=28):
 
 
 def test_one_percent_core_error_gives_52_db(model):
-    code, figures, _ = run(model, IDEAL | {"k_qq": -1.01j})
+    code, figures, _ = run(model, ideal(cores={"qq": -1.01}))
     assert code == 0
     assert figures["irr1_db"] == pytest.approx(52.06, abs=0.05)
     assert figures["irr2_db"] == pytest.approx(52.06, abs=0.05)
@@ -40,9 +57,9 @@ def test_one_percent_core_error_gives_52_db(model):
 
 def test_common_lo2_error_enters_neither_image(model):
     # A 1 degree shift of LO2 Q moves its two cores with it, on top of a 1% QQ error
-    base = IDEAL | {"k_qq": -1.01j}
-    turn = cmath.exp(-1j * math.radians(1))
-    shifted = base | {"lo2_q": IDEAL["lo2_q"] * turn, "k_qq": base["k_qq"] / turn, "k_iq": IDEAL["k_iq"] / turn}
+    base = ideal(cores={"qq": -1.01})
+    shifted = ideal(lo2=LO2 | {"q": LO2["q"] * cmath.exp(-1j * math.radians(1))}, cores={"qq": -1.01})
+    assert shifted["k_qq"] != base["k_qq"] and shifted["m_iq"] != base["m_iq"]
     _, before, _ = run(model, base)
     _, after, _ = run(model, shifted)
     assert abs(after["irr1_db"] - before["irr1_db"]) < 0.1
@@ -52,8 +69,7 @@ def test_common_lo2_error_enters_neither_image(model):
 def test_lo1_error_sets_first_image_only(model):
     # 2 degrees of LO1 quadrature error: 10 log10(4 / p^2) = 35.2 dB on the first image
     error = math.radians(2)
-    turn = cmath.exp(-1j * error)
-    code, figures, _ = run(model, IDEAL | {"lo1_q": IDEAL["lo1_q"] * turn, "h_q": IDEAL["h_q"] / turn, "k_qq": -1.0001j})
+    code, figures, _ = run(model, ideal(lo1=LO1 | {"q": LO1["q"] * cmath.exp(-1j * error)}, cores={"qq": -1.0001}))
     assert code == 0
     assert figures["irr1_db"] == pytest.approx(10 * math.log10(4 / error ** 2), abs=0.1)
     assert figures["irr2_db"] > 70
@@ -61,17 +77,33 @@ def test_lo1_error_sets_first_image_only(model):
 
 def test_floor_judges_the_lesser_image(model):
     # 1% QQ error gives 52 dB on both images: a 50 dB floor passes it and a 55 dB floor does not
-    assert run(model, IDEAL | {"k_qq": -1.01j}, floor=50)[1]["both_pass"] == 1
-    assert run(model, IDEAL | {"k_qq": -1.01j}, floor=55)[1]["both_pass"] == 0
+    assert run(model, ideal(cores={"qq": -1.01}), floor=50)[1]["both_pass"] == 1
+    assert run(model, ideal(cores={"qq": -1.01}), floor=55)[1]["both_pass"] == 0
 
 
 def test_missing_parameter_fails(model):
     values = dict(IDEAL)
-    del values["t_q"]
+    del values["m_qi"]
     code, _, output = run(model, values)
-    assert code != 0 and "t_q is missing" in output
+    assert code != 0 and "m_qi is missing" in output
 
 
 def test_garbled_parameter_fails(model):
     code, figures, _ = run(model, IDEAL | {"h_i": complex("nan")})
     assert code != 0 and "irr1_db" not in figures
+
+
+def test_lower_sideband_gains_set_the_second_image(model):
+    # 1% on the QQ core's lower sideband alone: the second image reads 52 dB, the first stays ideal
+    code, figures, _ = run(model, IDEAL | {"m_qq": IDEAL["m_qq"] * 1.01, "g_q": IDEAL["g_q"] * 1.0001})
+    assert code == 0
+    assert figures["irr2_db"] == pytest.approx(52.06, abs=0.05)
+    assert figures["irr1_db"] > 70
+
+
+def test_image_path_gain_sets_the_first_image(model):
+    # 1% on the Q path below LO1 alone: 10 log10(4 / 0.01^2) = 46.0 dB on the first image, the second untouched
+    code, figures, _ = run(model, IDEAL | {"g_q": IDEAL["g_q"] * 1.01, "m_qq": IDEAL["m_qq"] * 1.0001})
+    assert code == 0
+    assert figures["irr1_db"] == pytest.approx(46.02, abs=0.05)
+    assert figures["irr2_db"] > 70

@@ -12,8 +12,8 @@ def main():
     folder, _, _ = decks.environment()
     circuit = decks.body(decks.ROOT / "benches" / "chain.sp")
     runs = []
-    for run, frequency in measure.RUNS.items():
-        control = ["save v(rf_p) v(rf_n) v(if_p) v(if_n)", "tran 5p 600n",
+    for run, (frequency, (_, stop)) in measure.RUNS.items():
+        control = [*decks.TRANSIENT_OPTIONS, "save v(rf_p) v(rf_n) v(if_p) v(if_n)", f"tran {decks.TRANSIENT_STEP} {stop * 1e9:g}n",
                    f"wrdata {run}.txt v(rf_p,rf_n) v(if_p,if_n)", "rusage time"]
         runs.append(decks.write(folder, run, f"Chain bench, {run}", decks.set_parameter(circuit, "frf", f"{frequency:g}"), control))
     _, cpu = decks.run_all(folder, runs)

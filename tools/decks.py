@@ -9,6 +9,11 @@ from pathlib import Path
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
+# Transient accuracy of the whole-chain benches, from the convergence study in the design notes. The
+# 5 ps print step caps the time step; reltol is looser than the kit-wide 1e-4, which the operating
+# point keeps.
+TRANSIENT_STEP = "5p"
+TRANSIENT_OPTIONS = ["option reltol=3e-4"]
 # ngspice goes on after these, so its log is searched for them
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|warning from checkvalid|"
                       r"no such vector|is not a valid .* line, ignored|undefined parameter")
@@ -46,13 +51,17 @@ def without_header_parameters(circuit, header):
     return kept
 
 
+def parameter_pattern(name):
+    """A .param line that gives name a plain value, not an expression."""
+    return re.compile(rf"(?i)^(\.param\s+(?:.*\s)?){name}\s*=\s*[^\s{{}}]+")
+
+
 def set_parameter(circuit, name, value):
-    """The circuit with one .param default replaced."""
-    pattern = re.compile(rf"(?i)^(\.param\s+(?:.*\s)?){name}\s*=\s*\S+")
-    changed = [pattern.sub(lambda match: f"{match[1]}{name}={value}", line) for line in circuit]
-    if changed == circuit:
-        raise MeasureError(f"the bench defines no parameter {name}")
-    return changed
+    """The circuit with the plain .param default of name replaced; the bench must give one."""
+    pattern = parameter_pattern(name)
+    if not any(pattern.match(line) for line in circuit):
+        raise MeasureError(f"the bench gives no plain value for the parameter {name}")
+    return [pattern.sub(lambda match: f"{match[1]}{name}={value}", line) for line in circuit]
 
 
 def write(folder, name, title, circuit, control, top=True, kit=()):

@@ -14,6 +14,8 @@ RF_TONES = (5.900e9, 5.905e9)
 IF_TONES = (10e6, 15e6)
 UPPER_PRODUCT = 2 * IF_TONES[1] - IF_TONES[0]
 STRONG_TONES = [*RF_TONES, 5.4e9, 490e6, *IF_TONES]
+# 200 ns for the 5 MHz tone spacing, after the desired channel's 200 ns of settling
+WINDOW = (200e-9, 400e-9)
 
 
 def available_dbm(emf):
@@ -24,7 +26,7 @@ def available_dbm(emf):
 
 
 def amplitude(data, name, frequency):
-    return abs(measure.phasor(*data[name], frequency, *measure.WINDOW, tones=STRONG_TONES))
+    return abs(measure.phasor(*data[name], frequency, *WINDOW, tones=STRONG_TONES))
 
 
 def intercept_dbm(main_dbm, other_dbm, product_dbm):

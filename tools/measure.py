@@ -125,8 +125,10 @@ def print_figures(figures):
 # Bench figures
 
 IF = 10e6
-WINDOW = (400e-9, 600e-9)
-RUNS = {"desired": 5.9e9, "image1": 4.9e9, "image2": 5.88e9}
+# Chain runs: the RF and the reading window. The desired channel and the first image have settled
+# by 150 ns. The second image's residue rides on the slowest mode of the loaded polyphase (about
+# 70 ns), which the onset of its own tone excites, so that run is read from 400 ns.
+RUNS = {"desired": (5.9e9, (150e-9, 250e-9)), "image1": (4.9e9, (150e-9, 250e-9)), "image2": (5.88e9, (400e-9, 500e-9))}
 
 
 def cpu_seconds(log):
@@ -141,18 +143,18 @@ def cpu_seconds(log):
     return sum(times)
 
 
-def conversion(folder, run, frequency):
+def conversion(folder, run, frequency, window):
     """Voltage gain from the RF pins at frequency to the IF load at 10 MHz, as a ratio."""
     data = read_wrdata(Path(folder) / f"{run}.txt", ["rf", "out"])
-    pins = abs(phasor(*data["rf"], frequency, *WINDOW))
-    load = abs(phasor(*data["out"], IF, *WINDOW))
+    pins = abs(phasor(*data["rf"], frequency, *window))
+    load = abs(phasor(*data["out"], IF, *window))
     if not pins > 0:
         raise MeasureError(f"{run}: no RF at the pins")
     return load / pins
 
 
 def chain_figures(folder):
-    gains = {run: conversion(folder, run, frequency) for run, frequency in RUNS.items()}
+    gains = {run: conversion(folder, run, frequency, window) for run, (frequency, window) in RUNS.items()}
     figures = {"gain_db": db(gains["desired"]),
                "irr1_db": db(gains["desired"] / gains["image1"]),
                "irr2_db": db(gains["desired"] / gains["image2"])}

@@ -6,53 +6,62 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-FIRST_WINDOW = (10e-9, 20e-9)
+FIRST_WINDOW = (5e-9, 15e-9)
 SECOND_WINDOW = (30e-9, 130e-9)
-FIRST_TONES = [5.4e9, 5.9e9, 500e6, 11.3e9]
-SECOND_TONES = [490e6, 500e6, 510e6, 10e6, 20e6, 990e6, 1000e6]
+FIRST_TONES = [5.4e9, 5.9e9, 4.8e9, 500e6, 600e6, 11.3e9]
+SECOND_TONES = [490e6, 500e6, 470e6, 10e6, 20e6, 990e6, 960e6]
 PASS_DB = 28
+# A core whose out_p is wired to the other side of its load enters with the opposite sign
+WIRING = {"ii": ("i", 1), "iq": ("i", 1), "qq": ("q", -1), "qi": ("q", 1)}
 
 
 def ac_results(text):
-    """For each unit-current pattern and frequency: the second-stage node responses and the load network's output."""
+    """The load network's output at 10 MHz for a unit current pattern into IF2 I and into IF2 Q."""
     found = {}
-    for tag, *numbers in re.findall(r"(?m)^ac_([iq]_[12]0)" + r"\s+(\S+)" * 6 + r"\s*$", text):
-        values = [float(number) for number in numbers]
-        found[tag] = [complex(values[k], values[k + 1]) for k in (0, 2, 4)]
-    if set(found) != {"i_10", "i_20", "q_10", "q_20"}:
-        raise MeasureError("the .ac results for both current patterns at 10 and 20 MHz are missing from the log")
+    for tag, real, imaginary in re.findall(r"(?m)^ac_([iq])\s+(\S+)\s+(\S+)\s*$", text):
+        try:
+            found[tag] = complex(float(real), float(imaginary))
+        except ValueError:
+            raise MeasureError(f"the .ac result for IF2 {tag.upper()} is not a number: {real} {imaginary}") from None
+    if set(found) != {"i", "q"}:
+        raise MeasureError("the .ac results for both current patterns are missing from the log")
     return found
 
 
 def parameters(folder, text):
+    """Block gains for the chip model.
+
+    An upper-sideband gain is output over input phasor; a lower-sideband gain is output over the
+    conjugate of the input phasor, since a tone below the LO comes out with its phase reversed.
+    """
+    def tone(data, name, frequency, window, tones):
+        return measure.phasor(*data[name], frequency, *window, tones=tones)
+
     first = measure.read_wrdata(Path(folder) / "first_stage.txt", ["rf", "if1i", "if1q", "lo1i", "lo1q"])
-    tone = lambda data, name, frequency, window, tones: measure.phasor(*data[name], frequency, *window, tones=tones)
-    rf = tone(first, "rf", 5.9e9, FIRST_WINDOW, FIRST_TONES)
+    desired = tone(first, "rf", 5.9e9, FIRST_WINDOW, FIRST_TONES)
+    image = tone(first, "rf", 4.8e9, FIRST_WINDOW, FIRST_TONES).conjugate()
     values = {"lo1_i": tone(first, "lo1i", 5.4e9, FIRST_WINDOW, FIRST_TONES),
-              "lo1_q": tone(first, "lo1q", 5.4e9, FIRST_WINDOW, FIRST_TONES),
-              "h_i": tone(first, "if1i", 500e6, FIRST_WINDOW, FIRST_TONES) / rf,
-              "h_q": tone(first, "if1q", 500e6, FIRST_WINDOW, FIRST_TONES) / rf}
+              "lo1_q": tone(first, "lo1q", 5.4e9, FIRST_WINDOW, FIRST_TONES)}
+    for path in ("i", "q"):
+        values[f"h_{path}"] = tone(first, f"if1{path}", 500e6, FIRST_WINDOW, FIRST_TONES) / desired
+        values[f"g_{path}"] = tone(first, f"if1{path}", 600e6, FIRST_WINDOW, FIRST_TONES) / image
 
     ac = ac_results(text)
-    impedance = {f: np.array([[ac[f"i_{f}"][0], ac[f"q_{f}"][0]], [ac[f"i_{f}"][1], ac[f"q_{f}"][1]]]) for f in (10, 20)}
-    data = measure.read_wrdata(Path(folder) / "second_stage.txt", ["x_i", "x_q", "v_i", "v_q", "lo2i", "lo2q"])
-    x_i = tone(data, "x_i", 500e6, SECOND_WINDOW, SECOND_TONES)
-    x_q = tone(data, "x_q", 510e6, SECOND_WINDOW, SECOND_TONES)
-    # IF1 I at 500 MHz comes out at 10 MHz, IF1 Q at 510 MHz at 20 MHz
-    currents = {f: np.linalg.solve(impedance[f], [tone(data, name, f * 1e6, SECOND_WINDOW, SECOND_TONES) for name in ("v_i", "v_q")])
-                for f in (10, 20)}
+    data = measure.read_wrdata(Path(folder) / "second_stage.txt", ["x_i", "x_q", "j_ii", "j_qq", "j_iq", "j_qi", "lo2i", "lo2q"])
+    upper = {path: tone(data, f"x_{path}", 500e6, SECOND_WINDOW, SECOND_TONES) for path in ("i", "q")}
+    lower = {path: tone(data, f"x_{path}", 470e6, SECOND_WINDOW, SECOND_TONES).conjugate() for path in ("i", "q")}
+    for core, (path, sign) in WIRING.items():
+        values[f"k_{core}"] = sign * tone(data, f"j_{core}", 10e6, SECOND_WINDOW, SECOND_TONES) / upper[path]
+        values[f"m_{core}"] = sign * tone(data, f"j_{core}", 20e6, SECOND_WINDOW, SECOND_TONES) / lower[path]
     values |= {"lo2_i": tone(data, "lo2i", 490e6, SECOND_WINDOW, SECOND_TONES),
                "lo2_q": tone(data, "lo2q", 490e6, SECOND_WINDOW, SECOND_TONES),
-               "k_ii": currents[10][0] / x_i, "k_iq": currents[10][1] / x_i,
-               "k_qq": currents[20][0] / x_q, "k_qi": currents[20][1] / x_q,
-               "t_i": ac["i_10"][2], "t_q": ac["q_10"][2]}
+               "t_i": ac["i"], "t_q": ac["q"]}
     return values
 
 
@@ -68,10 +77,18 @@ def run_model(folder, values):
     return {name: float(value) for name, value in figures.items()}
 
 
+def quad_names(control, netlist):
+    """Probe names of the second-mixer quads for the netlist at hand: flat when drawn, nested as schematic."""
+    if re.search(r"(?im)^\.subckt\s+second_mixer_core\b", Path(netlist).read_text()):
+        return [re.sub(r"\.x(ii|qq|iq|qi)_xq(\d)\.", r".x\1.xq\2.", line) for line in control]
+    return control
+
+
 def main():
-    folder, _, _ = decks.environment()
+    folder, _, netlist = decks.environment()
     deck_text = (decks.ROOT / "benches" / "mismatch.sp").read_text()
     control = deck_text[deck_text.index(".control") + len(".control"):deck_text.index(".endc")].strip().splitlines()
+    control = quad_names(control, netlist)
     deck = decks.write(folder, "mismatch", "Mismatch bench, one sample", decks.body(decks.ROOT / "benches" / "mismatch.sp"),
                        control, top=False)
     (log,), cpu = decks.run_all(folder, [deck])

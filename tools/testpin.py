@@ -101,7 +101,8 @@ def main():
         lines = circuit
         if case == "skewed":
             lines = [f'.include "{skewed_top(folder)}"'] + [re.sub(r" imagemixer$", " imagemixer_skewed", line) for line in circuit]
-        control = ["set xtrtol=7", f"save {saved}", "tran 5p 980n", f"wrdata {case}.txt {saved}", "rusage time"]
+        control = ["set xtrtol=7", *decks.TRANSIENT_OPTIONS, f"save {saved}", f"tran {decks.TRANSIENT_STEP} 980n",
+                   f"wrdata {case}.txt {saved}", "rusage time"]
         runs.append(decks.write(folder, case, f"Testpin bench, {case}", lines, control, kit=[cells]))
     _, cpu = decks.run_all(folder, runs)
     measure.print_figures(figures(folder, vdig) | {"ngspice_cpu_s": cpu})
