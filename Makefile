@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 LAYOUTS := second_mixer polyphase
 
-.PHONY: all chain rtl layout crossings unit test clean
+.PHONY: all chain rtl layout crossings convergence unit test clean
 
 all: rtl layout
 
@@ -26,6 +26,11 @@ build/layout/%.gds: layout/%.py
 # The main job: the whole chain at the typical corner
 chain: rtl layout
 	$(SIGNOFF) sim signoff/imagemixer.toml chain --corner tt
+
+# The chain bench's run lengths and tolerance against 800 ns runs (outside CI, about 50 CPU-minutes)
+CORNER ?= tt
+convergence: rtl layout
+	$(SIGNOFF) sim benches/studies.toml convergence --corner $(CORNER)
 
 # Block benches at the crossings of process, passives, supply and temperature (outside CI)
 crossings:

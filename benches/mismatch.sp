@@ -73,17 +73,20 @@ rusage time
 * own out_p, the sign of the unit currents of the .ac runs below. The quads are
 * named as in the flat extraction of the drawn block (xii_xq1); tools/mismatch.py
 * turns the names back when the schematic is simulated.
+* A looser reltol than the first stage's, which must hold the LO1 phases to
+* 0.05 degree, leaves the core gains within 0.05 %.
 alterparam rf_on=0
 alterparam lo1_on=0
 alterparam lo2_on=1
 alterparam drive_on=1
 reset
+option reltol=3e-4
 save v(if1i_p) v(if1i_n) v(if1q_p) v(if1q_n) v(xmix2.li_p) v(xmix2.li_n) v(xmix2.lq_p) v(xmix2.lq_n)
 save @q.xmix2.xii_xq1.qnpn13g2[ic] @q.xmix2.xii_xq2.qnpn13g2[ic] @q.xmix2.xii_xq3.qnpn13g2[ic] @q.xmix2.xii_xq4.qnpn13g2[ic]
 save @q.xmix2.xqq_xq1.qnpn13g2[ic] @q.xmix2.xqq_xq2.qnpn13g2[ic] @q.xmix2.xqq_xq3.qnpn13g2[ic] @q.xmix2.xqq_xq4.qnpn13g2[ic]
 save @q.xmix2.xiq_xq1.qnpn13g2[ic] @q.xmix2.xiq_xq2.qnpn13g2[ic] @q.xmix2.xiq_xq3.qnpn13g2[ic] @q.xmix2.xiq_xq4.qnpn13g2[ic]
 save @q.xmix2.xqi_xq1.qnpn13g2[ic] @q.xmix2.xqi_xq2.qnpn13g2[ic] @q.xmix2.xqi_xq3.qnpn13g2[ic] @q.xmix2.xqi_xq4.qnpn13g2[ic]
-tran 20p 130n
+tran 40p 130n
 let j_ii = (@q.xmix2.xii_xq2.qnpn13g2[ic] + @q.xmix2.xii_xq3.qnpn13g2[ic] - @q.xmix2.xii_xq1.qnpn13g2[ic] - @q.xmix2.xii_xq4.qnpn13g2[ic]) / 2
 let j_qq = (@q.xmix2.xqq_xq2.qnpn13g2[ic] + @q.xmix2.xqq_xq3.qnpn13g2[ic] - @q.xmix2.xqq_xq1.qnpn13g2[ic] - @q.xmix2.xqq_xq4.qnpn13g2[ic]) / 2
 let j_iq = (@q.xmix2.xiq_xq2.qnpn13g2[ic] + @q.xmix2.xiq_xq3.qnpn13g2[ic] - @q.xmix2.xiq_xq1.qnpn13g2[ic] - @q.xmix2.xiq_xq4.qnpn13g2[ic]) / 2

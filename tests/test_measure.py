@@ -150,3 +150,21 @@ def test_second_image_read_after_its_settling(tmp_path):
     chain_run(tmp_path, "image2", 5.88e9, 4.47e-3, 0.632e-3, stop=300e-9)
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.chain_figures(tmp_path)
+
+
+def test_converged_known_cases():
+    reference = {"gain_db": 15.66, "irr1_db": 54.2, "irr2_db": 81.0}
+    assert measure.converged({"gain_db": 15.70, "irr1_db": 54.7, "irr2_db": 72.0}, reference)
+    assert not measure.converged({"gain_db": 15.80, "irr1_db": 54.2, "irr2_db": 81.0}, reference)
+    assert not measure.converged({"gain_db": 15.66, "irr1_db": 52.9, "irr2_db": 81.0}, reference)
+    # a rejection under 60 dB on either side is held to 1 dB, in both orders
+    assert not measure.converged({"gain_db": 15.66, "irr1_db": 54.2, "irr2_db": 58.0}, reference)
+    assert not measure.converged(reference, {"gain_db": 15.66, "irr1_db": 54.2, "irr2_db": 58.0})
+
+
+def test_converged_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.converged({"gain_db": 15.0, "irr1_db": 50.0}, {"gain_db": 15.0, "irr1_db": 50.0, "irr2_db": 70.0})
+    with pytest.raises(measure.MeasureError):
+        measure.converged({"gain_db": float("nan"), "irr1_db": 50.0, "irr2_db": 70.0},
+                          {"gain_db": 15.0, "irr1_db": 50.0, "irr2_db": 70.0})

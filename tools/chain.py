@@ -7,16 +7,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
 import measure  # noqa: E402
 
+SAVED = "v(rf_p) v(rf_n) v(if_p) v(if_n)"
 
-def main():
-    folder, _, _ = decks.environment()
+
+def chain_decks(folder, stops=None, options=decks.TRANSIENT_OPTIONS):
+    """One deck for each chain run, in folder; stops gives a run length other than the bench's, in seconds."""
     circuit = decks.body(decks.ROOT / "benches" / "chain.sp")
     runs = []
     for run, (frequency, (_, stop)) in measure.RUNS.items():
-        control = [*decks.TRANSIENT_OPTIONS, "save v(rf_p) v(rf_n) v(if_p) v(if_n)", f"tran {decks.TRANSIENT_STEP} {stop * 1e9:g}n",
+        stop = (stops or {}).get(run, stop)
+        control = [*options, f"save {SAVED}", f"tran {decks.TRANSIENT_STEP} {stop * 1e9:g}n",
                    f"wrdata {run}.txt v(rf_p,rf_n) v(if_p,if_n)", "rusage time"]
         runs.append(decks.write(folder, run, f"Chain bench, {run}", decks.set_parameter(circuit, "frf", f"{frequency:g}"), control))
-    _, cpu = decks.run_all(folder, runs)
+    return runs
+
+
+def main():
+    folder, _, _ = decks.environment()
+    _, cpu = decks.run_all(chain_decks(folder))
     measure.print_figures(measure.chain_figures(folder) | {"ngspice_cpu_s": cpu})
 
 

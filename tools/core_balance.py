@@ -94,7 +94,7 @@ def main():
     control.insert(-1, "wrdata core_currents.txt " + " ".join(probes))
     deck = decks.write(folder, "core_balance", "Second-stage core balance", decks.body(source), control, top=False,
                        kit=[decks.ROOT / "circuits" / f"{cell}.sp" for cell in CELLS])
-    _, cpu = decks.run_all(folder, [deck])
+    _, cpu = decks.run_all([deck])
     measure.print_figures(figures(folder, extracted) | {"ngspice_cpu_s": cpu})
 
 

@@ -81,8 +81,8 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_all(folder, decks):
-    """Run every deck at once, one ngspice thread each; fail on any error in any log.
+def run_all(decks):
+    """Run every deck at once in its own folder, one ngspice thread each; fail on any error in any log.
 
     Returns the logs and the CPU seconds that the ngspice processes took together.
     """
@@ -90,7 +90,7 @@ def run_all(folder, decks):
     processes = []
     for deck in decks:
         log = open(deck.with_suffix(".log"), "w")
-        processes.append((deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+        processes.append((deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)))
     failed = []
     for deck, log, process in processes:
         code = process.wait()

@@ -153,13 +153,27 @@ def conversion(folder, run, frequency, window):
     return load / pins
 
 
-def chain_figures(folder):
-    gains = {run: conversion(folder, run, frequency, window) for run, (frequency, window) in RUNS.items()}
+def chain_figures(folder, runs=None):
+    """Gain and both rejections; runs gives other reading windows than the bench's."""
+    gains = {run: conversion(folder, run, frequency, window) for run, (frequency, window) in (runs or RUNS).items()}
     figures = {"gain_db": db(gains["desired"]),
                "irr1_db": db(gains["desired"] / gains["image1"]),
                "irr2_db": db(gains["desired"] / gains["image2"])}
     figures["rejection_db"] = least({"irr1_db": figures["irr1_db"], "irr2_db": figures["irr2_db"]})[1]
     return figures
+
+
+def converged(figures, reference):
+    """The convergence test of a chain bench against a longer, finer run: gain within 0.1 dB, and each
+    rejection within 1 dB wherever either reads it under 60 dB."""
+    for name in ("gain_db", "irr1_db", "irr2_db"):
+        for source in (figures, reference):
+            if not isinstance(source.get(name), (int, float)) or not math.isfinite(source[name]):
+                raise MeasureError(f"{name} is missing or not a number")
+    if abs(figures["gain_db"] - reference["gain_db"]) > 0.1:
+        return False
+    return all(abs(figures[name] - reference[name]) <= 1.0 for name in ("irr1_db", "irr2_db")
+               if min(figures[name], reference[name]) < 60)
 
 
 if __name__ == "__main__":

@@ -91,7 +91,7 @@ def main():
     control = quad_names(control, netlist)
     deck = decks.write(folder, "mismatch", "Mismatch bench, one sample", decks.body(decks.ROOT / "benches" / "mismatch.sp"),
                        control, top=False)
-    (log,), cpu = decks.run_all(folder, [deck])
+    (log,), cpu = decks.run_all([deck])
     values = parameters(folder, log.read_text(errors="replace"))
     figures = run_model(folder, values)
     figures |= {"lo1_quadrature_deg": measure.phase_difference_deg(values["lo1_i"], values["lo1_q"]),

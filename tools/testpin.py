@@ -104,7 +104,7 @@ def main():
         control = ["set xtrtol=7", *decks.TRANSIENT_OPTIONS, f"save {saved}", f"tran {decks.TRANSIENT_STEP} 980n",
                    f"wrdata {case}.txt {saved}", "rusage time"]
         runs.append(decks.write(folder, case, f"Testpin bench, {case}", lines, control, kit=[cells]))
-    _, cpu = decks.run_all(folder, runs)
+    _, cpu = decks.run_all(runs)
     measure.print_figures(figures(folder, vdig) | {"ngspice_cpu_s": cpu})
 
 
