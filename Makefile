@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 LAYOUTS := second_mixer polyphase
 
-.PHONY: all chain rtl layout crossings convergence unit test clean
+.PHONY: all chain rtl layout pictures crossings convergence unit test clean
 
 all: rtl layout
 
@@ -22,6 +22,10 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+
+# Layout pictures for the documents (doc/*_layout.png)
+pictures: layout
+	for cell in $(LAYOUTS); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # The main job: the whole chain at the typical corner
 chain: rtl layout

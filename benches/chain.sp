@@ -46,20 +46,24 @@ cload if_p if_n 2p
 
 xdut vcc 0 vdig rf_p rf_n lo1_p lo1_n lo2_p lo2_n iref if_p if_n test_en sel_i sel_q test_pin imagemixer
 
-* Each run settles 400 ns (the loaded polyphase has 60 to 90 ns modes) before a 200 ns window.
+* tools/chain.py runs the three cases at once, with the lengths, windows and tolerances
+* of measure.RUNS; this block does the same one after another, for a run by hand.
 .control
+option reltol=3e-4
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 5p 600n
+tran 5p 250n
 wrdata desired.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 alterparam frf=4.9e9
 reset
-tran 5p 600n
+option reltol=1e-4
+tran 5p 300n
 wrdata image1.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 alterparam frf=5.88e9
 reset
-tran 5p 600n
+option reltol=3e-4
+tran 5p 500n
 wrdata image2.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 .endc

@@ -11,11 +11,13 @@ vcc vcc 0 {vdd}
 iref 0 iref 100u
 xbias 0 iref vbn bias
 
-* First mixer output: its load and 120 fF on each leg, at its DC level, IF1 Q leading IF1 I
+* First mixer output: its load and 120 fF on each leg, at its DC level, IF1 Q leading IF1 I.
+* Every source starts at a zero crossing, Q by a delay, because one started at its peak
+* steps the couplers and reads as a gain error of the cores it drives.
 vifip ifi_src_p 0 sin({vdd-0.37} {if1_emf} 500meg 0 0 0)
 vifin ifi_src_n 0 sin({vdd-0.37} {if1_emf} 500meg 0 0 180)
-vifqp ifq_src_p 0 sin({vdd-0.37} {if1_emf} 500meg 0 0 90)
-vifqn ifq_src_n 0 sin({vdd-0.37} {if1_emf} 500meg 0 0 270)
+vifqp ifq_src_p 0 sin({vdd-0.37} {if1_emf} 500meg 1.5n 0 0)
+vifqn ifq_src_n 0 sin({vdd-0.37} {if1_emf} 500meg 1.5n 0 180)
 xrifip ifi_src_p if1i_p 0 rppd w=4u l=7.2u b=0
 xrifin ifi_src_n if1i_n 0 rppd w=4u l=7.2u b=0
 xrifqp ifq_src_p if1q_p 0 rppd w=4u l=7.2u b=0
@@ -28,8 +30,8 @@ xcifqn if1q_n 0 cap_cmim w=9u l=9u
 * LO2 in ideal quadrature through 50 ohm per leg, Q lagging I
 vloip loi_src_p 0 sin(0 {lo_emf} 490meg 0 0 0)
 vloin loi_src_n 0 sin(0 {lo_emf} 490meg 0 0 180)
-vloqp loq_src_p 0 sin(0 {lo_emf} 490meg 0 0 -90)
-vloqn loq_src_n 0 sin(0 {lo_emf} 490meg 0 0 90)
+vloqp loq_src_p 0 sin(0 {lo_emf} 490meg {0.25/490meg} 0 0)
+vloqn loq_src_n 0 sin(0 {lo_emf} 490meg {0.25/490meg} 0 180)
 rloip loi_src_p lo2i_p 50
 rloin loi_src_n lo2i_n 50
 rloqp loq_src_p lo2q_p 50

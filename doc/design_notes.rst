@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix
-that is now in the circuit, bench or script. Figures name the run that showed them.
+Each entry is a failure met while designing the first cut and drawing its core, with
+its cause and the fix that is now in the circuit, layout, bench or script. Figures name
+the run that showed them. The last sections keep the records that the corners rest on:
+the convergence study of the chain bench, the crossings and the extracted capacitances
+of the drawn blocks.
 
 LO1 output follower near vce_max
 --------------------------------
@@ -109,15 +112,6 @@ fits, which is inferred and not proven. With that run subtracted the lower produ
 reads -46.7 dBc, as the upper one does. The bench therefore takes the intercept from
 the upper product at 20 MHz alone. The spur itself is open for the design.
 
-Settling of the chain windows
------------------------------
-
-The desired tone at the IF load reads 52.850, 52.856 and 52.857 mV over the 100 ns
-windows from 300, 400 and 500 ns (chain bench, tt, signoff sim). The second-image
-residue still falls across the same windows (43.7, 11.5 and 5.4 uV), so the 76 dB
-read at tt over 400 to 600 ns is a floor set by the settling transient, well above
-the 30 dB limit. A comparison against an 800 ns run has not been made.
-
 First test window read low in the whole chain
 ---------------------------------------------
 
@@ -138,3 +132,200 @@ bench took 2.2 ps steps against 4.6 ps in the chain bench, and a run of it besid
 first CI run passed its 60 minute time-out. The bench now sets the control variable
 xtrtol to 7, the default that the other benches use, and its two runs take 30 CPU
 minutes together.
+
+False core pattern in the mismatch model
+----------------------------------------
+
+The first mismatch deck drove IF1 I at 500 MHz and IF1 Q at 510 MHz, so the cores'
+frequency slope entered the model as a D pattern of 0.0054, and the model read the
+first image at 45.7 dB against 54.2 dB on the chain (tt, no mismatch). Both IF1
+inputs are now driven in quadrature at the same frequency and each core is read from
+the collector currents of its own quads. Two more slips turned up on the way. A Q
+source started at its peak stepped the couplers and read as a 0.2 % error of the two
+Q-driven cores (QQ 1.1041 and QI 1.1086 mS against 1.1060 for II and IQ), so every
+source now starts at a zero crossing and Q leads by a delay. And the model turned the
+desired sideband into the image one with L/conj(L) of the LO1 phase at the quad bases,
+which puts the path phase of each first-stage cell on the wrong side: that gave the
+image path a 0.335 degree error where a run with a 4.9 GHz tone read 0.232 degree. The
+first stage now carries a 4.8 GHz image tone beside the desired channel (its 600 MHz
+IF1 read 89.770 degrees against 89.768 at 4.9 GHz), and the second stage a 470 MHz
+tone beside the 500 MHz one, so the model takes a measured gain for every sideband
+that a case uses. With the schematic second mixer the nominal model then read 54.1 dB
+on the first image against 54.2 dB on the chain (mismatch bench with no samples, tt).
+
+One instance of the signal path now serves all three analyses of a sample, rather
+than three copies of the second mixer. That keeps every parameter on one draw and
+halved the cost of a sample once the drawn mixer was extracted (92 s to 48 s).
+
+Slow second-image residue
+-------------------------
+
+In an 800 ns chain run at tt the second-image residue at the IF load fell 181, 44, 11.5
+and 5.4 uV over the 100 ns windows from 200 to 500 ns, and settled at 4.7 uV. With RF
+off the 10 MHz content at the load was under 0.02 uV after 100 ns, so the LO start and
+the vlb leg of the second mixer play no part. The mode is the loaded polyphase's: fed
+the reject sequence from the mixer loads in the polyphase block bench, it decays with
+70 ns, close to its Elmore sum of 74 ns, and rings out 542, 126 and 29 uV (scaled to the
+same output) over the windows from 200 to 500 ns. A 100 ns raised-cosine envelope on
+the RF gave 192, 48 and 12 uV, no better, since a real-pole mode is excited by any onset
+and a slower one only starts it later. The chain reads the second image from 400 ns,
+and the desired channel and the first image from 150 ns.
+
+Time step of the chain transients
+---------------------------------
+
+The review held that the 5 ps print step caps the step and so sets the cost. The
+steps averaged 4.63 ps with caps of 5, 10 and 20 ps alike at reltol 1e-4, so the
+truncation error set them, and a 10 ps cap moved the first image from 54.3 to 51.7 dB
+while a 2.5 ps cap read 55.3 dB (tt, schematic second mixer, 150 to 250 ns). The cap
+stays at 5 ps. At reltol 3e-4 the steps sit on the cap and a run takes 1.3 to 1.6 times
+less CPU, and the gain stays within 0.05 dB, but the first-image residue, 0.13 % of
+the desired tone, moved by 1.2 dB, so only the desired and second-image runs, the
+testpin and iip3 benches and the second stage of the mismatch deck use it. The KLU solver took
+another factor of 1.5 over Sparse 1.3 on the chain with the drawn blocks (60 ns of the
+desired run, 52 s against 79 s of CPU).
+
+I-to-Q coupling in the drawn second mixer
+-----------------------------------------
+
+In the first drawing of the second mixer the four IF1 ports ran as adjacent
+TopMetal2 tracks across the channel between the couplers, and if1i_n lay 2 um from
+if1q_p for about 90 um. The extraction showed 6.05 fF between them and a differential
+I-to-Q coupling of -7.2 fF. The I and Q signals are in quadrature, so the coupling
+reads as gain: the chain read a 0.095 dB first-stage split and 45.5 dB on the first
+image at tt, against 54.7 dB with the schematic. The channel now has five lanes with a
+grounded one in the middle, the I pair above it on the left and below it on the
+right, and the pairs cross at the centre with the Q pair on Metal5 under a grounded
+TopMetal1 shield. The differential coupling is now -0.04 fF.
+
+Drawing the second mixer
+------------------------
+
+With each load capacitor drawn whole on a diagonal, if2i_n and if2q_n ran the full
+height of the block and carried 72 fF against 30 fF on the _p nets. Each load
+capacitor is now two halves, one above and one below the cores, so every if2 net
+takes one edge line, and the four lie between 77.8 and 80.9 fF. The tails are drawn
+as four fingers of 27.5 um rather than 22, so the extracted block has 16 tail devices
+instead of 88 (the schematic changed with them, same w and l).
+
+Drawing the polyphase filter
+----------------------------
+
+In the first extraction, neighbouring MIMs in a row coupled about 3.8 fF from phase
+to phase, and the units at the row ends took more fringe, so the in_* nodes differed
+by 5 fF. A grounded fence on Metal5 and TopMetal1 now runs down both sides of every
+MIM. The Metal2 links of each node family ran unshielded at 2 um pitch and coupled
+about 3.5 fF across three of the four ring pairs, so grounded Metal2 columns stand
+between them, and every stub crosses the whole channel so that each phase crosses the
+same tracks. The spread between phases fell from 5.9 fF to 1.4 fF or less. Every MIM
+has its bottom plate (Metal5, with most of the substrate capacitance) on the stage
+input, which the stage before drives, and its top plate on the stage output, so the
+high-impedance outputs carry no bottom plate; the schematic lists the MIM pins in that
+order for LVS.
+
+Convergence study of the chain bench
+------------------------------------
+
+The chain bench's runs were compared at tt with 800 ns runs at 5 ps and the kit-wide
+reltol of 1e-4 (`make convergence`, extracted core, circuits and layouts of commit
+09ed122, ngspice CPU 3539 s for the six runs at once). The reference read window by
+window:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Window
+     - Gain
+     - First image
+     - Second image
+   * - 100 to 200 ns
+     - 14.980 dB
+     - 55.56 dB
+     - 36.5 dB
+   * - 200 to 300 ns
+     - 15.048 dB
+     - 57.45 dB
+     - 49.6 dB
+   * - 300 to 400 ns
+     - 15.061 dB
+     - 57.80 dB
+     - 66.4 dB
+   * - 400 to 500 ns
+     - 15.064 dB
+     - 57.87 dB
+     - 73.3 dB
+   * - 700 to 800 ns
+     - 15.065 dB
+     - 57.89 dB
+     - 67.2 dB
+
+The bench runs the desired channel for 250 ns at reltol 3e-4 and reads it over 150 to
+250 ns, the first image for 300 ns at reltol 1e-4 read over 200 to 300 ns, and the
+second image for 500 ns at reltol 3e-4 read over 400 to 500 ns, all with the step
+capped at 5 ps. It read 15.111 dB, 57.51 dB and 73.3 dB: the gain within 0.05 dB and
+the first image within 0.4 dB of the reference. The second image reads above 60 dB
+both ways at tt. Its residue passes through a null near 450 ns, where the decaying
+mode and the steady leak cancel, so the bench's 73 dB is optimistic against the 67 dB
+that the reference settles to. At reltol 3e-4 the first image read 1.2 dB high
+(59.12 dB), which is why that run keeps the kit-wide tolerance. The bench took 1065 s
+of ngspice CPU at tt in this run, beside other work on the machine.
+
+Crossings
+---------
+
+Each block's short bench ran once at the crossings of the specification's ranges
+(`make crossings`, schematics at commit 09ed122, ngspice CPU 546 s). ss and ff
+transistors meet wcs and bcs passives, the npn13G2 section follows the transistors,
+and vdig stays at 1.08 V. No block missed its share of a row, so no case was added
+to the sign-off configuration. The worst figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 24 22
+
+   * - Figure
+     - tt
+     - Worst
+     - Where
+   * - LO1 quadrature error
+     - -0.14 deg
+     - -0.20 deg
+     - ff, wcs passives, 3.6 V, 125 C
+   * - LO2 quadrature error
+     - -0.09 deg
+     - -0.10 deg
+     - ss, wcs passives, 2.7 V, -40 C
+   * - Largest npn13G2 Vce, LO buffers
+     - 1.32 V
+     - 1.40 V
+     - ss, wcs passives, 2.7 V, -40 C
+   * - Largest npn13G2 Vce, Gilbert stacks
+     - 0.91 V
+     - 1.00 V
+     - ff, wcs passives, 3.6 V, 125 C
+   * - Least lower-pair Vce
+     - 0.63 V
+     - 0.55 V
+     - ss, bcs passives, 2.7 V, -40 C
+   * - First-image rejection of the first-stage I/Q pair alone
+     - 52.8 dB
+     - 52.8 dB
+     - tt (54.6 dB at ff, wcs passives, 2.7 V)
+   * - Polyphase sequence rejection at 10 MHz
+     - 81.1 dB
+     - 49.2 dB
+     - ss, bcs passives, -40 C
+   * - IF buffer gain
+     - 8.5 dB
+     - 7.7 dB
+     - ff, bcs passives, 2.7 V, 125 C
+   * - Sum of the block gains
+     - 15.4 dB
+     - 13.8 dB
+     - ff, bcs passives, 2.7 V, 125 C
+
+The LO swing at the quad bases falls to 0.275 V (LO1) and 0.265 V (LO2) with ss
+transistors and bcs passives at 2.7 V, under the 0.3 V of the headroom table, and the
+first-mixer gain drops 0.4 dB there. The polyphase's slowest mode stretches from
+70 ns at tt to 86 ns with ff transistors and wcs passives.

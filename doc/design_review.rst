@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by reading it against the
 specification and the model cards and by working concrete cases through it.
-A second reading added cases 12 and 13. The table keeps each fault found, what
+A second reading added cases 12 and 13, and a reading of the first cut with its
+CI runs and waveforms added cases 14 to 18. The table keeps each fault found, what
 was changed, and the test or run that now covers it. Where nothing covers a
 case yet, the row says so and the item is on the pending list.
 
@@ -120,3 +121,68 @@ case yet, the row says so and the item is on the pending list.
        if2q (0.92 dB and 2.7 degrees in the tt run), and reports the worse
        error
      - testpin bench
+   * - 14
+     - The mismatch model's core measurement set a false floor
+     - The deck drove IF1 I at 500 MHz and IF1 Q at 510 MHz, so the cores'
+       frequency slope entered the model as a D pattern of 0.0054. Without
+       mismatch at tt the model read the first image at 45.7 dB against
+       54.2 dB on the chain
+     - serious
+     - One instance of the signal path serves every analysis. Both IF1 inputs
+       are driven in quadrature at 500 MHz (upper sideband) and 470 MHz (lower
+       sideband) and each core is read from its own quad collectors. The first
+       stage carries a 4.8 GHz image tone beside the desired channel, so the
+       model takes a measured gain for every sideband it uses
+     - nominal model against the chain at tt and ff_hot (design notes);
+       mismatch_yield; unit tests of the parameter extraction and the model
+   * - 15
+     - CI cost before the core was drawn
+     - 35 minutes on 8 cores and about 210 CPU-minutes with nothing drawn; the
+       extracted views, the model bench and three more faults were still to
+       come
+     - serious
+     - Chain runs of 250, 250 and 500 ns read over 150 to 250 ns and 400 to
+       500 ns, reltol 3e-4 in the transients, and the KLU solver. The time
+       step stays capped at 5 ps, because a 10 ps cap moved the first image by
+       2.7 dB
+     - convergence study (make convergence, design notes); README CPU table
+       from the CI run
+   * - 16
+     - A slow mode set the second-image reading
+     - The second-image residue fell from 181 to 5.4 uV over the 100 ns
+       windows from 200 to 500 ns
+     - minor
+     - The mode is the loaded polyphase's own (about 70 ns, its Elmore sum),
+       excited by the onset of the image tone, so neither a faster vlb leg nor
+       a smooth RF envelope shortens it. The second image is read from 400 ns
+     - convergence study; unit test of the per-run windows
+   * - 17
+     - The first-image reading floor was not characterised
+     - 2 dB on a 54 dB rejection is 26 % of a 103 uV residue
+     - minor
+     - The 800 ns reference shows the first-image residue settled from 150 ns
+     - convergence study
+   * - 18
+     - Layout coupling on the IF1 nodes
+     - Each fF of I/Q capacitance difference on the IF1 nodes costs about
+       0.0014 rad; about 40 fF breaks the first-image rejection at tt. The
+       first drawing also coupled if1i_n to if1q_p by 6 fF, which read as a
+       0.095 dB first-stage split and 45.5 dB of first-image rejection
+     - minor
+     - Cores in a 2x2 common-centroid array, IF1 lanes shielded by a grounded
+       lane and crossed under a grounded TopMetal1 shield. The extracted I/Q
+       difference is 2.7 fF and the differential I-to-Q coupling 0.04 fF. The
+       LO2 phases take a column each and the IF1 phases the diagonals, rather
+       than LO2 on the diagonals: D then cancels a linear gradient in either
+       direction and B one of them, where LO2 on the diagonals leaves each of
+       B and D open to one direction
+     - extracted net capacitances in the design notes; every row simulates
+       the extracted core
+   * - 19
+     - The model fault cannot be caught by model_agreement
+     - A slip inside a block moves the model's parameters with the chain, so
+       the 2 dB row holds
+     - serious
+     - A row of the project's own on the model's rejections at every corner,
+       with the fault aimed at it
+     - not built yet: model_fault and the model bench are on the pending list

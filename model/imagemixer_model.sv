@@ -34,10 +34,9 @@ module imagemixer_model;
   real h_i_re, h_i_im, h_q_re, h_q_im;                  // RF to IF1, RF above LO1
   real g_i_re, g_i_im, g_q_re, g_q_im;                  // RF to IF1, RF below LO1
   real lo2_i_re, lo2_i_im, lo2_q_re, lo2_q_im;          // LO2 at the second-mixer quad bases
-  real k_ii_re, k_ii_im, k_iq_re, k_iq_im;              // IF1 I to IF2 I and Q, IF1 above LO2
-  real k_qq_re, k_qq_im, k_qi_re, k_qi_im;              // IF1 Q to IF2 I and Q, IF1 above LO2
-  real m_ii_re, m_ii_im, m_iq_re, m_iq_im;              // the same with IF1 below LO2
-  real m_qq_re, m_qq_im, m_qi_re, m_qi_im;
+  // Core gains by sideband (0: IF1 above LO2, k_*; 1: below, m_*) and core, as wired
+  localparam int II = 0, QQ = 1, IQ = 2, QI = 3;
+  real core_gain_re[2][4], core_gain_im[2][4];
   real t_i_re, t_i_im, t_q_re, t_q_im;                  // polyphase and IF buffer, IF2 I and Q to the load
   real floor_db;
 
@@ -58,26 +57,28 @@ module imagemixer_model;
     if (if1_below_lo2) begin
       x_i_im = -x_i_im;
       x_q_im = -x_q_im;
-      multiply(m_ii_re, m_ii_im, x_i_re, x_i_im, i2_re, i2_im);
-      multiply(m_qq_re, m_qq_im, x_q_re, x_q_im, g_re, g_im);
-      i2_re += g_re; i2_im += g_im;
-      multiply(m_iq_re, m_iq_im, x_i_re, x_i_im, q2_re, q2_im);
-      multiply(m_qi_re, m_qi_im, x_q_re, x_q_im, g_re, g_im);
-      q2_re += g_re; q2_im += g_im;
-    end else begin
-      multiply(k_ii_re, k_ii_im, x_i_re, x_i_im, i2_re, i2_im);
-      multiply(k_qq_re, k_qq_im, x_q_re, x_q_im, g_re, g_im);
-      i2_re += g_re; i2_im += g_im;
-      multiply(k_iq_re, k_iq_im, x_i_re, x_i_im, q2_re, q2_im);
-      multiply(k_qi_re, k_qi_im, x_q_re, x_q_im, g_re, g_im);
-      q2_re += g_re; q2_im += g_im;
     end
+    multiply(core_gain_re[if1_below_lo2][II], core_gain_im[if1_below_lo2][II], x_i_re, x_i_im, i2_re, i2_im);
+    multiply(core_gain_re[if1_below_lo2][QQ], core_gain_im[if1_below_lo2][QQ], x_q_re, x_q_im, g_re, g_im);
+    i2_re += g_re; i2_im += g_im;
+    multiply(core_gain_re[if1_below_lo2][IQ], core_gain_im[if1_below_lo2][IQ], x_i_re, x_i_im, q2_re, q2_im);
+    multiply(core_gain_re[if1_below_lo2][QI], core_gain_im[if1_below_lo2][QI], x_q_re, x_q_im, g_re, g_im);
+    q2_re += g_re; q2_im += g_im;
 
     // Polyphase and IF buffer
     multiply(t_i_re, t_i_im, i2_re, i2_im, re, im);
     multiply(t_q_re, t_q_im, q2_re, q2_im, p_re, p_im);
     re += p_re; im += p_im;
   endtask
+
+  function automatic string core_name(input int core);
+    case (core)
+      II: return "ii";
+      QQ: return "qq";
+      IQ: return "iq";
+      default: return "qi";
+    endcase
+  endfunction
 
   // Core gain pattern, from the core gains with their LO phases taken out (II, QQ, QI, IQ)
   real core_re[4], core_im[4];
@@ -97,10 +98,10 @@ module imagemixer_model;
 
   task automatic decomposition;
     real a;
-    divide(k_ii_re, k_ii_im, lo2_i_re, -lo2_i_im, core_re[0], core_im[0]);
-    divide(-k_qq_re, -k_qq_im, lo2_q_re, -lo2_q_im, core_re[1], core_im[1]);
-    divide(k_qi_re, k_qi_im, lo2_i_re, -lo2_i_im, core_re[2], core_im[2]);
-    divide(k_iq_re, k_iq_im, lo2_q_re, -lo2_q_im, core_re[3], core_im[3]);
+    divide(core_gain_re[0][II], core_gain_im[0][II], lo2_i_re, -lo2_i_im, core_re[0], core_im[0]);
+    divide(-core_gain_re[0][QQ], -core_gain_im[0][QQ], lo2_q_re, -lo2_q_im, core_re[1], core_im[1]);
+    divide(core_gain_re[0][QI], core_gain_im[0][QI], lo2_i_re, -lo2_i_im, core_re[2], core_im[2]);
+    divide(core_gain_re[0][IQ], core_gain_im[0][IQ], lo2_q_re, -lo2_q_im, core_re[3], core_im[3]);
     a = pattern(1, 1, 1, 1);
     $display("core_a = %g", a);
     $display("core_b_rel = %g", pattern(1, 1, -1, -1) / a);
@@ -118,14 +119,9 @@ module imagemixer_model;
     parameter_pair("g_q", g_q_re, g_q_im);
     parameter_pair("lo2_i", lo2_i_re, lo2_i_im);
     parameter_pair("lo2_q", lo2_q_re, lo2_q_im);
-    parameter_pair("k_ii", k_ii_re, k_ii_im);
-    parameter_pair("k_iq", k_iq_re, k_iq_im);
-    parameter_pair("k_qq", k_qq_re, k_qq_im);
-    parameter_pair("k_qi", k_qi_re, k_qi_im);
-    parameter_pair("m_ii", m_ii_re, m_ii_im);
-    parameter_pair("m_iq", m_iq_re, m_iq_im);
-    parameter_pair("m_qq", m_qq_re, m_qq_im);
-    parameter_pair("m_qi", m_qi_re, m_qi_im);
+    foreach (core_gain_re[sideband, core])
+      parameter_pair($sformatf("%s_%s", sideband ? "m" : "k", core_name(core)), core_gain_re[sideband][core],
+                     core_gain_im[sideband][core]);
     parameter_pair("t_i", t_i_re, t_i_im);
     parameter_pair("t_q", t_q_re, t_q_im);
     if (!$value$plusargs("pass_db=%f", floor_db)) $fatal(1, "model: pass_db is missing");

@@ -144,7 +144,7 @@ def test_second_image_read_after_its_settling(tmp_path):
     # A 20 mV residue decaying with 70 ns would read the second image near 30 dB from 150 ns; from
     # 400 ns it is down to 65 uV against the 0.632 mV tone
     chain_run(tmp_path, "desired", 5.9e9, 8.94e-3, 40e-3, stop=250e-9)
-    chain_run(tmp_path, "image1", 4.9e9, 8.94e-3, 0.4e-3, stop=250e-9)
+    chain_run(tmp_path, "image1", 4.9e9, 8.94e-3, 0.4e-3, stop=300e-9)
     chain_run(tmp_path, "image2", 5.88e9, 4.47e-3, 0.632e-3, settling=20e-3)
     assert measure.chain_figures(tmp_path)["irr2_db"] == pytest.approx(30.0, abs=1.0)
     chain_run(tmp_path, "image2", 5.88e9, 4.47e-3, 0.632e-3, stop=300e-9)

@@ -10,10 +10,11 @@ import measure  # noqa: E402
 
 STOP = 800e-9
 SPAN = 100e-9
+RELTOL = "1e-4"
 
 
 def windows(start):
-    return {run: (frequency, (start, start + SPAN)) for run, (frequency, _) in measure.RUNS.items()}
+    return {run: (frequency, (start, start + SPAN)) for run, (frequency, *_) in measure.RUNS.items()}
 
 
 def main():
@@ -21,7 +22,7 @@ def main():
     reference, bench = Path(folder) / "reference", Path(folder) / "bench"
     for path in (reference, bench):
         path.mkdir(exist_ok=True)
-    runs = chain.chain_decks(reference, stops=dict.fromkeys(measure.RUNS, STOP), options=[]) + chain.chain_decks(bench)
+    runs = chain.chain_decks(reference, stop=STOP, reltol=RELTOL) + chain.chain_decks(bench)
     _, cpu = decks.run_all(runs)
 
     # The reference window by window shows what has settled and when

@@ -10,8 +10,8 @@ from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 # Transient accuracy of the whole-chain benches, from the convergence study in the design notes. The
-# 5 ps print step caps the time step; reltol is looser than the kit-wide 1e-4, which the operating
-# point keeps.
+# 5 ps print step caps the time step. The looser reltol serves runs that read the desired channel or
+# the test pin; the operating point keeps the kit-wide 1e-4.
 TRANSIENT_STEP = "5p"
 TRANSIENT_OPTIONS = ["option reltol=3e-4"]
 # ngspice goes on after these, so its log is searched for them

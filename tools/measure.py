@@ -125,10 +125,13 @@ def print_figures(figures):
 # Bench figures
 
 IF = 10e6
-# Chain runs: the RF and the reading window. The desired channel and the first image have settled
-# by 150 ns. The second image's residue rides on the slowest mode of the loaded polyphase (about
-# 70 ns), which the onset of its own tone excites, so that run is read from 400 ns.
-RUNS = {"desired": (5.9e9, (150e-9, 250e-9)), "image1": (4.9e9, (150e-9, 250e-9)), "image2": (5.88e9, (400e-9, 500e-9))}
+# Chain runs: the RF, the reading window and the transient's reltol, from the convergence study in the
+# design notes. The desired channel has settled by 150 ns. The first-image residue, 0.13 % of the
+# desired tone, wants 200 ns and the kit-wide reltol. The second image's residue rides on the
+# slowest mode of the loaded polyphase (about 70 ns), which the onset of its own tone excites, so that
+# run is read from 400 ns.
+RUNS = {"desired": (5.9e9, (150e-9, 250e-9), "3e-4"), "image1": (4.9e9, (200e-9, 300e-9), "1e-4"),
+        "image2": (5.88e9, (400e-9, 500e-9), "3e-4")}
 
 
 def cpu_seconds(log):
@@ -155,7 +158,7 @@ def conversion(folder, run, frequency, window):
 
 def chain_figures(folder, runs=None):
     """Gain and both rejections; runs gives other reading windows than the bench's."""
-    gains = {run: conversion(folder, run, frequency, window) for run, (frequency, window) in (runs or RUNS).items()}
+    gains = {run: conversion(folder, run, frequency, window) for run, (frequency, window, *_) in (runs or RUNS).items()}
     figures = {"gain_db": db(gains["desired"]),
                "irr1_db": db(gains["desired"] / gains["image1"]),
                "irr2_db": db(gains["desired"] / gains["image2"])}
