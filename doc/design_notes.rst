@@ -271,6 +271,19 @@ that the reference settles to. At reltol 3e-4 the first image read 1.2 dB high
 (59.12 dB), which is why that run keeps the kit-wide tolerance. The bench took 1065 s
 of ngspice CPU at tt in this run, beside other work on the machine.
 
+The same study at ff_hot (2791 s) read the second image at 50.54 dB against 50.81 dB in
+the reference's last window, the first image at 58.56 against 58.65 dB and the gain at
+13.736 against 13.709 dB, so the second image is settled from 400 ns where it is low
+enough to matter.
+
+Model against the chain
+-----------------------
+
+Without mismatch (`signoff sim signoff/imagemixer.toml mismatch --samples 0`, extracted
+core) the chip model reads the first image at 57.26 dB at tt against 57.89 dB in the
+chain's 800 ns reference, and the second image at 50.90 dB at ff_hot against 50.81 dB.
+Both lie within the 2 dB that the model's agreement row allows.
+
 Crossings
 ---------
 
