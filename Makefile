@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 LAYOUTS := second_mixer polyphase
 
-.PHONY: all chain rtl layout pictures crossings convergence unit test clean
+.PHONY: all chain rtl layout pictures capacitances crossings convergence unit test clean
 
 all: rtl layout
 
@@ -26,6 +26,13 @@ build/layout/%.gds: layout/%.py
 # Layout pictures for the documents (doc/*_layout.png)
 pictures: layout
 	for cell in $(LAYOUTS); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# Extracted net capacitances of the drawn blocks, by phase and between the I and Q paths
+capacitances: layout
+	$(SIGNOFF) extract signoff/second_mixer.toml second_mixer
+	$(SIGNOFF) extract signoff/polyphase.toml polyphase
+	$(PYTHON) tools/node_capacitance.py build/extracted/second_mixer.spice 'if1*' 'if2*' --cross if1i if1q --cross ii qq --cross ii qi --cross iq qq --cross iq qi
+	$(PYTHON) tools/node_capacitance.py build/extracted/polyphase.spice 'in_*' 's1_*' 's2_*' 'out_*'
 
 # The main job: the whole chain at the typical corner
 chain: rtl layout

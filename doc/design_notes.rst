@@ -174,16 +174,19 @@ and the desired channel and the first image from 150 ns.
 Time step of the chain transients
 ---------------------------------
 
-The review held that the 5 ps print step caps the step and so sets the cost. The
-steps averaged 4.63 ps with caps of 5, 10 and 20 ps alike at reltol 1e-4, so the
-truncation error set them, and a 10 ps cap moved the first image from 54.3 to 51.7 dB
-while a 2.5 ps cap read 55.3 dB (tt, schematic second mixer, 150 to 250 ns). The cap
-stays at 5 ps. At reltol 3e-4 the steps sit on the cap and a run takes 1.3 to 1.6 times
-less CPU, and the gain stays within 0.05 dB, but the first-image residue, 0.13 % of
-the desired tone, moved by 1.2 dB, so only the desired and second-image runs, the
-testpin and iip3 benches and the second stage of the mismatch deck use it. The KLU solver took
-another factor of 1.5 over Sparse 1.3 on the chain with the drawn blocks (60 ns of the
-desired run, 52 s against 79 s of CPU).
+The review held that the 5 ps print step caps the step and so sets the cost. At reltol
+1e-4 the steps averaged 4.63 ps with caps of 5, 10 and 20 ps alike, so the truncation
+error set them, and a 10 ps cap moved the first image from 54.3 to 51.7 dB while a
+2.5 ps cap read 55.3 dB (tt, schematic second mixer, 150 to 250 ns). At reltol 3e-4
+the steps sit on the cap and a run takes 1.3 to 1.6 times less CPU. The gain holds
+within 0.05 dB there, but the first-image residue, 0.13 % of the desired tone, moved
+by 1.2 dB, so the first-image run keeps reltol 1e-4 and a 5 ps cap. The desired and
+second-image runs take reltol 3e-4 and a 7 ps cap, which changed the gain by 0.006 dB
+and the convergence study's figures by 0.01 dB, and the iip3 bench follows them. The
+testpin bench keeps a 5 ps cap at reltol 3e-4: its steps follow the test clock's
+edges, and a 10 ps cap read the same split within 0.01 dB and 0.01 degree for the same
+CPU. The KLU solver took another factor of 1.5 over Sparse 1.3 on the chain with the
+drawn blocks (60 ns of the desired run, 52 s against 79 s of CPU).
 
 I-to-Q coupling in the drawn second mixer
 -----------------------------------------
@@ -228,7 +231,7 @@ Convergence study of the chain bench
 
 The chain bench's runs were compared at tt with 800 ns runs at 5 ps and the kit-wide
 reltol of 1e-4 (`make convergence`, extracted core, circuits and layouts of commit
-09ed122, ngspice CPU 3539 s for the six runs at once). The reference read window by
+09ed122, six runs at once). The reference read window by
 window:
 
 .. list-table::
@@ -260,21 +263,21 @@ window:
      - 57.89 dB
      - 67.2 dB
 
-The bench runs the desired channel for 250 ns at reltol 3e-4 and reads it over 150 to
-250 ns, the first image for 300 ns at reltol 1e-4 read over 200 to 300 ns, and the
-second image for 500 ns at reltol 3e-4 read over 400 to 500 ns, all with the step
-capped at 5 ps. It read 15.111 dB, 57.51 dB and 73.3 dB: the gain within 0.05 dB and
-the first image within 0.4 dB of the reference. The second image reads above 60 dB
-both ways at tt. Its residue passes through a null near 450 ns, where the decaying
-mode and the steady leak cancel, so the bench's 73 dB is optimistic against the 67 dB
-that the reference settles to. At reltol 3e-4 the first image read 1.2 dB high
-(59.12 dB), which is why that run keeps the kit-wide tolerance. The bench took 1065 s
-of ngspice CPU at tt in this run, beside other work on the machine.
+The bench runs the desired channel for 250 ns at reltol 3e-4 with a 7 ps cap and reads
+it over 150 to 250 ns, the first image for 300 ns at reltol 1e-4 with a 5 ps cap, read
+over 200 to 300 ns, and the second image like the desired channel but for 500 ns, read
+over 400 to 500 ns. It read 15.105 dB, 57.51 dB and 73.3 dB: the gain within 0.04 dB
+and the first image within 0.4 dB of the reference. The second image reads above 60 dB
+both ways at tt. Its residue passes through a null near 450 ns, where the decaying mode
+and the steady leak cancel, so the bench's 73 dB is optimistic against the 67 dB that
+the reference settles to. With the first image at reltol 3e-4 it had read 1.2 dB high
+(59.12 dB), which is why that run keeps the kit-wide tolerance. The bench took 765 s of
+ngspice CPU in this run (3347 s for all six runs), beside other work on the machine.
 
-The same study at ff_hot (2791 s) read the second image at 50.54 dB against 50.81 dB in
-the reference's last window, the first image at 58.56 against 58.65 dB and the gain at
-13.736 against 13.709 dB, so the second image is settled from 400 ns where it is low
-enough to matter.
+The same study at ff_hot, with every bench run still at a 5 ps cap, read the second
+image at 50.54 dB against 50.81 dB in the reference's last window, the first image at
+58.56 against 58.65 dB and the gain at 13.736 against 13.709 dB, so the second image is
+settled from 400 ns where it is low enough to matter.
 
 Model against the chain
 -----------------------
@@ -283,6 +286,43 @@ Without mismatch (`signoff sim signoff/imagemixer.toml mismatch --samples 0`, ex
 core) the chip model reads the first image at 57.26 dB at tt against 57.89 dB in the
 chain's 800 ns reference, and the second image at 50.90 dB at ff_hot against 50.81 dB.
 Both lie within the 2 dB that the model's agreement row allows.
+
+Extracted capacitances of the drawn blocks
+------------------------------------------
+
+`make capacitances` extracts both drawn blocks as signoff does and prints each net's
+capacitance to ground and in all (commit 8304730). In the second mixer the IF1 nets
+carry, to ground and in all:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Net
+     - To ground
+     - In all
+   * - if1i_p
+     - 15.22 fF
+     - 30.01 fF
+   * - if1i_n
+     - 16.26 fF
+     - 31.08 fF
+   * - if1q_p
+     - 16.78 fF
+     - 31.71 fF
+   * - if1q_n
+     - 17.93 fF
+     - 32.88 fF
+
+The Q legs carry 1.7 fF more than the I legs on average, against the 10 fF that the
+review allows (each fF is about 0.0014 rad). No single I-to-Q coupling on the IF1 nets
+exceeds 0.02 fF, the differential I-to-Q sum is -0.04 fF, and the core inputs of
+different IF1 paths do not couple at all. The four if2 nets lie between 77.8 and
+80.9 fF in all.
+
+In the polyphase filter the four phases of each node differ by at most 1.4 fF in all:
+the stage inputs carry 200.8 to 201.5 fF, the first-stage outputs 209.5 to 210.0 fF,
+the second 112.7 to 114.1 fF and the filter outputs 57.3 to 57.7 fF.
 
 Crossings
 ---------

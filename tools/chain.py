@@ -10,12 +10,12 @@ import measure  # noqa: E402
 SAVED = "v(rf_p) v(rf_n) v(if_p) v(if_n)"
 
 
-def chain_decks(folder, stop=None, reltol=None):
-    """One deck for each chain run, in folder; stop and reltol replace the bench's own, in every run."""
+def chain_decks(folder, stop=None, reltol=None, step=None):
+    """One deck for each chain run, in folder; stop, reltol and step replace the bench's own, in every run."""
     circuit = decks.body(decks.ROOT / "benches" / "chain.sp")
     runs = []
-    for run, (frequency, (_, own_stop), own_reltol) in measure.RUNS.items():
-        control = [f"option reltol={reltol or own_reltol}", f"save {SAVED}", f"tran {decks.TRANSIENT_STEP} {(stop or own_stop) * 1e9:g}n",
+    for run, (frequency, (_, own_stop), own_reltol, own_step) in measure.RUNS.items():
+        control = [f"option reltol={reltol or own_reltol}", f"save {SAVED}", f"tran {step or own_step} {(stop or own_stop) * 1e9:g}n",
                    f"wrdata {run}.txt v(rf_p,rf_n) v(if_p,if_n)", "rusage time"]
         runs.append(decks.write(folder, run, f"Chain bench, {run}", decks.set_parameter(circuit, "frf", f"{frequency:g}"), control))
     return runs

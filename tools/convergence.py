@@ -11,6 +11,7 @@ import measure  # noqa: E402
 STOP = 800e-9
 SPAN = 100e-9
 RELTOL = "1e-4"
+STEP = "5p"
 
 
 def windows(start):
@@ -22,7 +23,7 @@ def main():
     reference, bench = Path(folder) / "reference", Path(folder) / "bench"
     for path in (reference, bench):
         path.mkdir(exist_ok=True)
-    runs = chain.chain_decks(reference, stop=STOP, reltol=RELTOL) + chain.chain_decks(bench)
+    runs = chain.chain_decks(reference, stop=STOP, reltol=RELTOL, step=STEP) + chain.chain_decks(bench)
     _, cpu = decks.run_all(runs)
 
     # The reference window by window shows what has settled and when

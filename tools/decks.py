@@ -9,9 +9,9 @@ from pathlib import Path
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-# Transient accuracy of the whole-chain benches, from the convergence study in the design notes. The
-# 5 ps print step caps the time step. The looser reltol serves runs that read the desired channel or
-# the test pin; the operating point keeps the kit-wide 1e-4.
+# Transient accuracy of the testpin bench. Its steps are set by the test clock's edges rather than
+# the cap, and a 10 ps cap read the same split within 0.01 degree at no saving. The operating point
+# keeps the kit-wide reltol of 1e-4.
 TRANSIENT_STEP = "5p"
 TRANSIENT_OPTIONS = ["option reltol=3e-4"]
 # ngspice goes on after these, so its log is searched for them

@@ -125,13 +125,13 @@ def print_figures(figures):
 # Bench figures
 
 IF = 10e6
-# Chain runs: the RF, the reading window and the transient's reltol, from the convergence study in the
-# design notes. The desired channel has settled by 150 ns. The first-image residue, 0.13 % of the
-# desired tone, wants 200 ns and the kit-wide reltol. The second image's residue rides on the
-# slowest mode of the loaded polyphase (about 70 ns), which the onset of its own tone excites, so that
-# run is read from 400 ns.
-RUNS = {"desired": (5.9e9, (150e-9, 250e-9), "3e-4"), "image1": (4.9e9, (200e-9, 300e-9), "1e-4"),
-        "image2": (5.88e9, (400e-9, 500e-9), "3e-4")}
+# Chain runs: the RF, the reading window, and the transient's reltol and step cap, from the
+# convergence study in the design notes. The desired channel has settled by 150 ns. The first-image
+# residue, 0.13 % of the desired tone, wants 200 ns, the kit-wide reltol and a 5 ps cap. The second
+# image's residue rides on the slowest mode of the loaded polyphase (about 70 ns), which the onset of
+# its own tone excites, so that run is read from 400 ns.
+RUNS = {"desired": (5.9e9, (150e-9, 250e-9), "3e-4", "7p"), "image1": (4.9e9, (200e-9, 300e-9), "1e-4", "5p"),
+        "image2": (5.88e9, (400e-9, 500e-9), "3e-4", "7p")}
 
 
 def cpu_seconds(log):
