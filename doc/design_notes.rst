@@ -143,7 +143,9 @@ inputs are now driven in quadrature at the same frequency and each core is read 
 the collector currents of its own quads. Two more slips turned up on the way. A Q
 source started at its peak stepped the couplers and read as a 0.2 % error of the two
 Q-driven cores (QQ 1.1041 and QI 1.1086 mS against 1.1060 for II and IQ), so every
-source now starts at a zero crossing and Q leads by a delay. And the model turned the
+source now starts at a zero crossing and Q leads by a delay. The second mixer's own
+core-balance bench had the same slip and read a 0.07 % pattern where the drawn block
+holds 0.003 %. And the model turned the
 desired sideband into the image one with L/conj(L) of the LO1 phase at the quad bases,
 which puts the path phase of each first-stage cell on the wrong side: that gave the
 image path a 0.335 degree error where a run with a 4.9 GHz tone read 0.232 degree. The
@@ -182,10 +184,9 @@ the steps sit on the cap and a run takes 1.3 to 1.6 times less CPU. The gain hol
 within 0.05 dB there, but the first-image residue, 0.13 % of the desired tone, moved
 by 1.2 dB, so the first-image run keeps reltol 1e-4 and a 5 ps cap. The desired and
 second-image runs take reltol 3e-4 and a 7 ps cap, which changed the gain by 0.006 dB
-and the convergence study's figures by 0.01 dB, and the iip3 bench follows them. The
-testpin bench keeps a 5 ps cap at reltol 3e-4: its steps follow the test clock's
-edges, and a 10 ps cap read the same split within 0.01 dB and 0.01 degree for the same
-CPU. The KLU solver took another factor of 1.5 over Sparse 1.3 on the chain with the
+and the convergence study's figures by 0.01 dB, and the iip3 and testpin benches follow
+them. In the testpin bench a 10 ps cap read the same split as a 5 ps one within 0.01 dB
+and 0.01 degree, with 35 % fewer steps. The KLU solver took another factor of 1.5 over Sparse 1.3 on the chain with the
 drawn blocks (60 ns of the desired run, 52 s against 79 s of CPU).
 
 I-to-Q coupling in the drawn second mixer
@@ -210,6 +211,14 @@ capacitor is now two halves, one above and one below the cores, so every if2 net
 takes one edge line, and the four lie between 77.8 and 80.9 fF. The tails are drawn
 as four fingers of 27.5 um rather than 22, so the extracted block has 16 tail devices
 instead of 88 (the schematic changed with them, same w and l).
+
+The extracted second mixer made the chain dearer. 100 ns of the desired run took 118 s
+of CPU with it against 83 s with the schematic (both with the extracted polyphase, Sparse
+1.3, four runs on the machine). Magic gives each rppd body a net of its own, which
+signoff ties off with 1e15 ohm: 26 such nodes in the second mixer and 34 in the
+polyphase. With the second mixer's tied to ground a 50 ns run took 56 s against 67 s,
+and the rest of the difference came from the drawn devices (27 MOS fingers against 10
+devices).
 
 Drawing the polyphase filter
 ----------------------------

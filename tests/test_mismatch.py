@@ -89,12 +89,12 @@ def test_missing_stage_file_fails(tmp_path):
 
 
 def test_quad_names_follow_the_netlist(tmp_path):
-    control = ["save @q.xmix2.xii_xq1.qnpn13g2[ic] @q.xmix2b.xqq_xq4.qnpn13g2[ic]"]
+    control = ["save @q.xmix2.xii_xq1.qnpn13g2[ic] @q.xmix2.xqq_xq4.qnpn13g2[ic]"]
     flat = tmp_path / "flat.spice"
     flat.write_text(".subckt second_mixer vcc gnd\nXii_xq1 a b c gnd npn13g2 nx=1\n.ends\n")
     nested = tmp_path / "nested.spice"
     nested.write_text(".subckt second_mixer_core gnd tail_gate\nxq1 a b c gnd npn13G2 Nx=1\n.ends\n")
     assert mismatch.quad_names(control, flat) == control
-    assert mismatch.quad_names(control, nested) == ["save @q.xmix2.xii.xq1.qnpn13g2[ic] @q.xmix2b.xqq.xq4.qnpn13g2[ic]"]
+    assert mismatch.quad_names(control, nested) == ["save @q.xmix2.xii.xq1.qnpn13g2[ic] @q.xmix2.xqq.xq4.qnpn13g2[ic]"]
     with pytest.raises(FileNotFoundError):
         mismatch.quad_names(control, tmp_path / "absent.spice")

@@ -9,10 +9,10 @@ from pathlib import Path
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-# Transient accuracy of the testpin bench. Its steps are set by the test clock's edges rather than
-# the cap, and a 10 ps cap read the same split within 0.01 degree at no saving. The operating point
-# keeps the kit-wide reltol of 1e-4.
-TRANSIENT_STEP = "5p"
+# Transient accuracy of the testpin bench, which reads the desired channel at the pin and at the path
+# outputs, so it takes the chain's choice for the desired run (design notes). A 10 ps cap read the
+# same split within 0.01 dB and 0.01 degree. The operating point keeps the kit-wide reltol of 1e-4.
+TRANSIENT_STEP = "7p"
 TRANSIENT_OPTIONS = ["option reltol=3e-4"]
 # ngspice goes on after these, so its log is searched for them
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|warning from checkvalid|"

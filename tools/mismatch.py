@@ -1,11 +1,9 @@
-"""Mismatch bench: one deck a sample measures every block, and the chip model turns the gains into rejection."""
+"""Mismatch bench: one deck a sample measures the signal path, and the chip model turns its gains into rejection."""
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
