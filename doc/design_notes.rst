@@ -286,7 +286,9 @@ ngspice CPU in this run (3347 s for all six runs), beside other work on the mach
 The same study at ff_hot, with every bench run still at a 5 ps cap, read the second
 image at 50.54 dB against 50.81 dB in the reference's last window, the first image at
 58.56 against 58.65 dB and the gain at 13.736 against 13.709 dB, so the second image is
-settled from 400 ns where it is low enough to matter.
+settled from 400 ns where it is low enough to matter. With the desired and second-image
+runs at the 7 ps cap, the CI run on commit 665c407 read 13.729 dB, 58.56 dB and 50.54 dB
+at ff_hot, within 0.3 dB of the same reference.
 
 Model against the chain
 -----------------------

@@ -141,10 +141,11 @@ case yet, the row says so and the item is on the pending list.
        extracted views, the model bench and three more faults were still to
        come
      - serious
-     - Chain runs of 250, 250 and 500 ns read over 150 to 250 ns and 400 to
-       500 ns, reltol 3e-4 in the transients, and the KLU solver. The time
-       step stays capped at 5 ps, because a 10 ps cap moved the first image by
-       2.7 dB
+     - Chain runs of 250, 300 and 500 ns (desired, first image, second
+       image) read from 150, 200 and 400 ns. The desired and second-image runs
+       take reltol 3e-4 and a 7 ps cap, the first-image run the kit-wide 1e-4
+       and a 5 ps cap, since its 0.13 % residue moved by 1.2 dB at 3e-4. The
+       KLU solver takes a further factor of 1.5
      - convergence study (make convergence, design notes); README CPU table
        from the CI run
    * - 16
@@ -160,7 +161,8 @@ case yet, the row says so and the item is on the pending list.
      - The first-image reading floor was not characterised
      - 2 dB on a 54 dB rejection is 26 % of a 103 uV residue
      - minor
-     - The 800 ns reference shows the first-image residue settled from 150 ns
+     - The 800 ns reference shows the first-image residue within 0.45 dB of
+       its final value from 200 ns, so that run is read from 200 ns
      - convergence study
    * - 18
      - Layout coupling on the IF1 nodes

@@ -23,7 +23,7 @@ test_en, tclk --> sequencer (SystemVerilog, d_cosim in the benches) ---------+
 
 ## Results
 
-The figures come from the CI run of RUNDATE on commit RUNCOMMIT (`.ci/run` in a fresh clone,
+The figures come from the CI run of 22 December 2026 on commit 665c407 (`.ci/run` in a fresh clone,
 8 cores), whose verdict on the chip was SIGNOFF OPEN: every row that is built is met, and what
 fails is on the pending list. "Extracted core" means that second_mixer and polyphase are
 simulated from their extracted layouts and the other blocks from their schematics with estimated
@@ -31,11 +31,22 @@ wire loads and junction areas.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-ROWS
+| Lesser of the two image rejections, typical | at least 30 dB | 57.5 dB | tt | met, extracted core |
+| First-image (4.9 GHz) rejection | at least 30 dB | 57.5 dB | tt (64.5 dB at ss_cold, 58.6 dB at ff_hot) | met, extracted core |
+| Second-image (5.88 GHz) rejection | at least 30 dB | 50.3 dB | ss_cold (50.5 dB at ff_hot, 73.3 dB at tt) | met, extracted core |
+| Voltage conversion gain, RF pins to IF load | at least 8 dB | 13.7 dB | ff_hot (15.1 dB at tt, 15.5 dB at ss_cold) | met, extracted core |
+| Largest npn13G2 Vce in a Gilbert stack | at most 1.5 V | 1.03 V | ss_cold at 3.6 V, 125 C | met, extracted core |
+| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 32.9 and 35.8 dB) | met, model on extracted-core gains |
+| Test-pin gain split against direct measurement | at most 0.2 dB | 0.003 dB | tt, worse of balanced and skewed | met, extracted core |
+| Test-pin phase split against direct measurement | at most 1 degree | 0.10 degree | tt, worse of balanced and skewed | met, extracted core |
+| Supply current at 3.3 V | at most 30 mA | 22.5 mA | tt | met, extracted core |
+| Input IP3 (stretch) | at least -10 dBm | -7.2 dBm | tt | met, extracted core |
+| Model first-image rejection against transistors | within 2 dB | | | model bench not built |
+| Sequencer bench, reset test and OpenROAD flow | | | | not built |
 
 The second image at tt reads 73 dB over the bench's window and settles to 67 dB in an 800 ns
 run; the design notes keep that convergence study. The skewed test-pin case loads if2q with a
-kit resistor and capacitor, a true split of 0.99 dB and 87.3 degrees. The model's agreement
+kit resistor and capacitor, a true split of 0.92 dB and 86.9 degrees. The model's agreement
 with the transistors (57.3 against 57.9 dB at tt without mismatch) is recorded in the design
 notes; the row's own bench comes with the chip model's next revision.
 
@@ -43,8 +54,8 @@ The drawn blocks have configurations of their own, which both end in SIGNOFF PAS
 
 | Block | DRC | LVS | Row | Worst | Area |
 |---|---|---|---|---|---|
-| second_mixer | no error | matched | larger core gain pattern B or D, at most 0.2 % | CORE_BALANCE | 68,083 um2 |
-| polyphase | no error | matched | sequence rejection at 10 MHz, at least 45 dB | SEQUENCE | 106,860 um2 |
+| second_mixer | no error | matched | larger core gain pattern B or D, at most 0.2 % | 0.003 % (ff_hot) | 68,083 um2 |
+| polyphase | no error | matched | sequence rejection at 10 MHz, at least 45 dB | 49.7 dB (ff_hot; 76.1 dB at tt) | 106,860 um2 |
 
 ![second mixer](doc/second_mixer_layout.png)
 ![polyphase filter](doc/polyphase_layout.png)
@@ -57,9 +68,21 @@ it ran beside them.
 
 | Bench | Runs | ngspice CPU |
 |---|---|---|
-CPUROWS
+| chain | 3 transients at once (250, 300 and 500 ns) at each of 3 corners | 14.2 min at tt, 24.1 min at ss_cold, 12.9 min at ff_hot |
+| testpin | 2 transients of 980 ns (balanced and skewed), at once | 20.2 min |
+| mismatch | 40 samples of one deck (15 ns and 130 ns of transient, two .ac) | 35 s a sample, 23.2 min in all |
+| iip3 | 1 transient of 400 ns | 4.1 min |
+| stack | 20 ns at 3 corners | 35 to 42 s each |
+| supply | 20 ns | 28 s |
+| fault narrow_reference | the supply bench on the faulted copy | 36 s for the check |
+| second_mixer | core balance at 3 corners, DRC, LVS, extraction and the layout fault | 15 s a corner, 30 s for the check |
+| polyphase | sequence rejection by .ac at 3 corners, DRC, LVS, extraction and the layout fault | 17 s for the check |
 
-CPUTOTAL
+The whole run took 103 CPU-minutes (as .ci/run reports them, every process it waited for) and
+19.6 minutes of wall time on 8 cores. The testpin bench is the longest single job, about 11
+minutes of wall time once it starts. On 2 cores the same work needs at least 52 minutes of
+wall time, plus whatever the scheduling of the jobs adds, inside CI's 120 minutes. This was
+estimated from the 8-core run and has not been run on 2 cores.
 
 ## Using it
 
