@@ -157,7 +157,8 @@ on the first image against 54.2 dB on the chain (mismatch bench with no samples,
 
 One instance of the signal path now serves all three analyses of a sample, rather
 than three copies of the second mixer. That keeps every parameter on one draw and
-halved the cost of a sample once the drawn mixer was extracted (92 s to 48 s).
+halved the cost of a sample once the drawn mixer was extracted (92 s to 48 s of ngspice CPU,
+mismatch bench with no samples at tt, signoff sim).
 
 Slow second-image residue
 -------------------------
