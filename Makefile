@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 LAYOUTS := second_mixer polyphase
 
-.PHONY: all chain rtl layout pictures capacitances crossings convergence unit test clean
+.PHONY: all chain rtl layout pictures capacitances crossings convergence model-arguments unit test clean
 
 all: rtl layout
 
@@ -42,6 +42,13 @@ chain: rtl layout
 CORNER ?= tt
 convergence: rtl layout
 	$(SIGNOFF) sim benches/studies.toml convergence --corner $(CORNER)
+
+# Nominal chip-model parameters at tt for the sequencer testbench (benches/sequencer_model.args)
+MISMATCH_RUN := build/signoff/imagemixer.sim.mismatch/spec/mismatch/tt
+model-arguments: rtl layout
+	$(SIGNOFF) sim signoff/imagemixer.toml mismatch --corner tt --samples 0
+	{ echo "# Chip model parameters without mismatch at tt, written by make model-arguments"; \
+	  cat $(MISMATCH_RUN)/model.args; } > benches/sequencer_model.args
 
 # Block benches at the crossings of process, passives, supply and temperature (outside CI)
 crossings:

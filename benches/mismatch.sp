@@ -94,7 +94,8 @@ let j_qi = (@q.xmix2.xqi_xq2.qnpn13g2[ic] + @q.xmix2.xqi_xq3.qnpn13g2[ic] - @q.x
 wrdata second_stage.txt v(if1i_p,if1i_n) v(if1q_p,if1q_n) j_ii j_qq j_iq j_qi v(xmix2.li_p,xmix2.li_n) v(xmix2.lq_p,xmix2.lq_n)
 rusage time
 
-* Load network at 10 MHz, everything at rest, one unit current pattern at a time
+* Load network at 10 MHz, everything at rest, one unit current pattern at a time, read at
+* the IF load and at the I and Q path outputs that the test mux taps
 alterparam lo2_on=0
 alterparam drive_on=0
 alterparam inject_i=1
@@ -104,6 +105,13 @@ let out = v(if_p) - v(if_n)
 let out_re = real(out)
 let out_im = imag(out)
 echo "ac_i $&out_re $&out_im"
+let path_i = v(if2i_p) - v(if2i_n)
+let path_q = v(if2q_p) - v(if2q_n)
+let path_i_re = real(path_i)
+let path_i_im = imag(path_i)
+let path_q_re = real(path_q)
+let path_q_im = imag(path_q)
+echo "paths_i $&path_i_re $&path_i_im $&path_q_re $&path_q_im"
 alterparam inject_i=0
 alterparam inject_q=1
 reset
@@ -112,5 +120,12 @@ let out = v(if_p) - v(if_n)
 let out_re = real(out)
 let out_im = imag(out)
 echo "ac_q $&out_re $&out_im"
+let path_i = v(if2i_p) - v(if2i_n)
+let path_q = v(if2q_p) - v(if2q_n)
+let path_i_re = real(path_i)
+let path_i_im = imag(path_i)
+let path_q_re = real(path_q)
+let path_q_im = imag(path_q)
+echo "paths_q $&path_i_re $&path_i_im $&path_q_re $&path_q_im"
 .endc
 .end

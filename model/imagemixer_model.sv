@@ -3,8 +3,16 @@
 // (each complex value as NAME_re and NAME_im), one set for each sideband that a case uses: a tone
 // above its LO comes out as g x, one below it as g conj(x). The model works out the 10 MHz output
 // for the desired channel and both images and prints both rejections, and the core gains with
-// their LO2 phases taken out give the A zL + B z*L* + C zL* + D z*L coefficients.
-module imagemixer_model;
+// their LO2 phases taken out give the A zL + B z*L* + C zL* + D z*L coefficients. In test mode the
+// pin carries the amplitude that the mux passes in each window, per volt of RF at the pins.
+module imagemixer_model (
+    input  logic test_en,
+    input  logic sel_i,
+    input  logic sel_q,
+    output real  pin_amplitude,
+    output real  gain_split_db,
+    output real  phase_split_deg
+);
 
   // Complex arithmetic on (re, im) pairs
   function automatic real magnitude(input real re, input real im);
@@ -38,12 +46,17 @@ module imagemixer_model;
   localparam int II = 0, QQ = 1, IQ = 2, QI = 3;
   real core_gain_re[2][4], core_gain_im[2][4];
   real t_i_re, t_i_im, t_q_re, t_q_im;                  // polyphase and IF buffer, IF2 I and Q to the load
+  real z_re[2][2], z_im[2][2];                          // IF2 I and Q currents to the I and Q path outputs
   real floor_db;
 
+  // Deliberate errors for sweeps: LO1 and LO2 Q phase in degrees, and each core's gain as a fraction
+  real lo1_error_deg, lo2_error_deg;
+  real core_error[4];
+
   // One case through the chain, for a unit RF phasor at the pins
-  task automatic chain(input bit rf_below_lo1, input bit if1_below_lo2, output real re, output real im);
-    real x_i_re, x_i_im, x_q_re, x_q_im, g_re, g_im;
-    real i2_re, i2_im, q2_re, q2_im, p_re, p_im;
+  task automatic chain(input bit rf_below_lo1, input bit if1_below_lo2, output real re, output real im,
+                       output real i2_re, output real i2_im, output real q2_re, output real q2_im);
+    real x_i_re, x_i_im, x_q_re, x_q_im, g_re, g_im, p_re, p_im;
 
     if (rf_below_lo1) begin
       x_i_re = g_i_re; x_i_im = g_i_im;
@@ -109,8 +122,80 @@ module imagemixer_model;
     $display("core_d_rel = %g", pattern(1, -1, -1, 1) / a);
   endtask
 
+  // Deliberate errors: a phasor turned by degrees
+  function automatic real turned_re(input real re, input real im, input real degrees);
+    return re * $cos(degrees * 3.14159265358979 / 180.0) - im * $sin(degrees * 3.14159265358979 / 180.0);
+  endfunction
+
+  function automatic real turned_im(input real re, input real im, input real degrees);
+    return re * $sin(degrees * 3.14159265358979 / 180.0) + im * $cos(degrees * 3.14159265358979 / 180.0);
+  endfunction
+
+  function automatic real optional_value(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) value = 0.0;
+    if (value != value) $fatal(1, "model: %s is not a number", name);
+    return value;
+  endfunction
+
+  // LO1 Q later by e turns h_q by +e and g_q by -e; LO2 Q later by e turns its cores' k by +e and m by -e
+  task automatic apply_errors;
+    real re, im, degrees, scale;
+    lo1_error_deg = optional_value("lo1_error_deg");
+    lo2_error_deg = optional_value("lo2_error_deg");
+    re = h_q_re; im = h_q_im;
+    h_q_re = turned_re(re, im, lo1_error_deg); h_q_im = turned_im(re, im, lo1_error_deg);
+    re = g_q_re; im = g_q_im;
+    g_q_re = turned_re(re, im, -lo1_error_deg); g_q_im = turned_im(re, im, -lo1_error_deg);
+    re = lo2_q_re; im = lo2_q_im;
+    lo2_q_re = turned_re(re, im, -lo2_error_deg); lo2_q_im = turned_im(re, im, -lo2_error_deg);
+    for (int core = 0; core < 4; core++) begin
+      core_error[core] = optional_value({"core_error_", core_name(core)});
+      scale = 1.0 + core_error[core];
+      for (int sideband = 0; sideband < 2; sideband++) begin
+        degrees = (core == QQ || core == IQ) ? (sideband ? -lo2_error_deg : lo2_error_deg) : 0.0;
+        re = core_gain_re[sideband][core];
+        im = core_gain_im[sideband][core];
+        core_gain_re[sideband][core] = scale * turned_re(re, im, degrees);
+        core_gain_im[sideband][core] = scale * turned_im(re, im, degrees);
+      end
+    end
+  endtask
+
   real desired_re, desired_im, image1_re, image1_im, image2_re, image2_im;
+  real i2_re[3], i2_im[3], q2_re[3], q2_im[3];
   real irr1_db, irr2_db;
+
+  // Test mode: path outputs for the desired channel, and the pin readings of each window
+  real path_i_re, path_i_im, path_q_re, path_q_im, product_re, product_im;
+  real pin_i, pin_q, pin_sum;
+
+  // The mux taps the positive side of each path output, and the pin node halves what it passes
+  assign pin_amplitude = test_en !== 1'b1 ? 0.0 :
+                         sel_i === 1'b1 && sel_q === 1'b1 ? pin_sum :
+                         sel_i === 1'b1 && sel_q === 1'b0 ? pin_i :
+                         sel_i === 1'b0 && sel_q === 1'b1 ? pin_q : 0.0;
+
+  task automatic test_mode;
+    multiply(z_re[0][0], z_im[0][0], i2_re[0], i2_im[0], path_i_re, path_i_im);
+    multiply(z_re[0][1], z_im[0][1], q2_re[0], q2_im[0], product_re, product_im);
+    path_i_re += product_re; path_i_im += product_im;
+    multiply(z_re[1][0], z_im[1][0], i2_re[0], i2_im[0], path_q_re, path_q_im);
+    multiply(z_re[1][1], z_im[1][1], q2_re[0], q2_im[0], product_re, product_im);
+    path_q_re += product_re; path_q_im += product_im;
+    pin_i = magnitude(path_i_re, path_i_im) / 4.0;
+    pin_q = magnitude(path_q_re, path_q_im) / 4.0;
+    pin_sum = magnitude(path_i_re + path_q_re, path_i_im + path_q_im) / 4.0;
+    if (pin_i == 0.0 || pin_q == 0.0) $fatal(1, "model: a path output is zero, so the load is not a measured one");
+    gain_split_db = 20.0 * $log10(pin_i / pin_q);
+    divide(path_i_re, path_i_im, path_q_re, path_q_im, product_re, product_im);
+    phase_split_deg = $abs($atan2(product_im, product_re)) * 180.0 / 3.14159265358979;
+    $display("gain_split_db = %f", gain_split_db);
+    $display("phase_split_deg = %f", phase_split_deg);
+    $display("pin_i = %g", pin_i);
+    $display("pin_q = %g", pin_q);
+    $display("pin_sum = %g", pin_sum);
+  endtask
 
   initial begin
     parameter_pair("h_i", h_i_re, h_i_im);
@@ -124,13 +209,17 @@ module imagemixer_model;
                      core_gain_im[sideband][core]);
     parameter_pair("t_i", t_i_re, t_i_im);
     parameter_pair("t_q", t_q_re, t_q_im);
+    foreach (z_re[output_path, input_path])
+      parameter_pair($sformatf("z_%s%s", output_path ? "q" : "i", input_path ? "q" : "i"), z_re[output_path][input_path],
+                     z_im[output_path][input_path]);
     if (!$value$plusargs("pass_db=%f", floor_db)) $fatal(1, "model: pass_db is missing");
+    apply_errors();
 
     // Desired 5.9 GHz: above LO1, IF1 above LO2; first image 4.9 GHz: below LO1;
     // second image 5.88 GHz: above LO1, its 480 MHz IF1 below LO2
-    chain(1'b0, 1'b0, desired_re, desired_im);
-    chain(1'b1, 1'b0, image1_re, image1_im);
-    chain(1'b0, 1'b1, image2_re, image2_im);
+    chain(1'b0, 1'b0, desired_re, desired_im, i2_re[0], i2_im[0], q2_re[0], q2_im[0]);
+    chain(1'b1, 1'b0, image1_re, image1_im, i2_re[1], i2_im[1], q2_re[1], q2_im[1]);
+    chain(1'b0, 1'b1, image2_re, image2_im, i2_re[2], i2_im[2], q2_re[2], q2_im[2]);
     if (magnitude(image1_re, image1_im) == 0.0 || magnitude(image2_re, image2_im) == 0.0)
       $fatal(1, "model: an image leaves no output, so the parameters are not measured ones");
 
@@ -141,7 +230,7 @@ module imagemixer_model;
     $display("irr2_db = %f", irr2_db);
     $display("both_pass = %0d", (irr1_db >= floor_db && irr2_db >= floor_db) ? 1 : 0);
     decomposition();
-    $finish;
+    test_mode();
   end
 
 endmodule

@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import mismatch  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-AC_TEXT = "ac_i 1.5e+03 -2.0e+02\nac_q 3.0e+01 1.2e+03\n"
+AC_TEXT = ("ac_i 1.5e+03 -2.0e+02\npaths_i 7.0e+02 1.0e+01 -3.0e+00 4.0e+00\n"
+           "ac_q 3.0e+01 1.2e+03\npaths_q 2.0e+00 5.0e+00 6.9e+02 -8.0e+00\n")
 
 
 def tone(time, phasor, frequency):
@@ -71,16 +72,22 @@ def test_parameters_known_answer(tmp_path):
     assert values["m_qq"] == pytest.approx(0.02j, rel=1e-3)
     assert values["lo2_q"] == pytest.approx(-0.3j, rel=1e-3)
     assert values["t_i"] == complex(1500, -200) and values["t_q"] == complex(30, 1200)
+    assert values["z_ii"] == complex(700, 10) and values["z_qi"] == complex(-3, 4)
+    assert values["z_iq"] == complex(2, 5) and values["z_qq"] == complex(690, -8)
 
 
 def test_missing_ac_result_fails():
     with pytest.raises(MeasureError, match="missing"):
         mismatch.ac_results("ac_i 1.5e+03 -2.0e+02\n")
+    with pytest.raises(MeasureError, match="missing"):
+        mismatch.ac_results(AC_TEXT.replace("paths_q", "path_q"))
 
 
 def test_garbled_ac_result_fails():
     with pytest.raises(MeasureError, match="not a number"):
         mismatch.ac_results("ac_i 1.5e+03 nan-ish\nac_q 1 2\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        mismatch.ac_results(AC_TEXT.replace("6.9e+02", "6.9e+0x"))
 
 
 def test_missing_stage_file_fails(tmp_path):

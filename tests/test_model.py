@@ -4,9 +4,13 @@ import cmath
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -20,7 +24,7 @@ CORES = {"ii": (1, "i"), "qq": (-1, "q"), "iq": (1, "q"), "qi": (1, "i")}
 
 def ideal(lo1=LO1, lo2=LO2, cores=None):
     cores = {name: sign for name, (sign, _) in CORES.items()} | (cores or {})
-    values = {"lo2_i": lo2["i"], "lo2_q": lo2["q"], "t_i": 0.5, "t_q": -0.5j}
+    values = {"lo2_i": lo2["i"], "lo2_q": lo2["q"], "t_i": 0.5, "t_q": -0.5j, "z_ii": 1, "z_qq": 1, "z_iq": 0, "z_qi": 0}
     for path in ("i", "q"):
         values[f"h_{path}"] = complex(lo1[path]).conjugate()
         values[f"g_{path}"] = lo1[path]
@@ -40,10 +44,10 @@ def model(tmp_path_factory):
     return binary
 
 
-def run(model, values, floor=28):
+def run(model, values, floor=28, extra=()):
     arguments = [f"+{name}_{part}={getattr(complex(value), attribute):.12e}"
                  for name, value in values.items() for part, attribute in (("re", "real"), ("im", "imag"))]
-    done = subprocess.run(["vvp", "-N", str(model), *arguments, f"+pass_db={floor}"], capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-N", str(model), *arguments, *extra, f"+pass_db={floor}"], capture_output=True, text=True)
     return done.returncode, dict((name, float(value)) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)), done.stdout
 
 
@@ -107,3 +111,56 @@ def test_image_path_gain_sets_the_first_image(model):
     assert code == 0
     assert figures["irr1_db"] == pytest.approx(46.02, abs=0.05)
     assert figures["irr2_db"] > 70
+
+
+def test_lo1_error_argument_turns_the_first_stage(model):
+    # The same 2 degrees as above, given to the model instead of the parameters
+    _, explicit, _ = run(model, ideal(lo1=LO1 | {"q": LO1["q"] * cmath.exp(-2j * math.radians(1))}, cores={"qq": -1.0001}))
+    _, argued, _ = run(model, ideal(cores={"qq": -1.0001}), extra=["+lo1_error_deg=2"])
+    assert argued["irr1_db"] == pytest.approx(explicit["irr1_db"], abs=0.01)
+    assert argued["irr1_db"] == pytest.approx(35.2, abs=0.1)
+    _, reversed_error, _ = run(model, ideal(cores={"qq": -1.0001}), extra=["+lo1_error_deg=-2"])
+    assert reversed_error["irr1_db"] == pytest.approx(35.2, abs=0.1)
+
+
+def test_lo2_error_argument_enters_neither_image(model):
+    _, before, _ = run(model, ideal(cores={"qq": -1.01}))
+    _, after, _ = run(model, ideal(cores={"qq": -1.01}), extra=["+lo2_error_deg=1"])
+    assert abs(after["irr1_db"] - before["irr1_db"]) < 0.1 and abs(after["irr2_db"] - before["irr2_db"]) < 0.1
+
+
+def test_core_error_argument_matches_a_scaled_core(model):
+    # 1% on QQ as an argument gives the 52 dB of the scaled parameter; 2% gives 6 dB less
+    _, one, _ = run(model, IDEAL, extra=["+core_error_qq=0.01"])
+    _, two, _ = run(model, IDEAL, extra=["+core_error_qq=0.02"])
+    _, other, _ = run(model, IDEAL, extra=["+core_error_ii=0.02"])
+    assert one["irr1_db"] == pytest.approx(52.06, abs=0.05) and one["irr2_db"] == pytest.approx(52.06, abs=0.05)
+    assert two["irr1_db"] == pytest.approx(46.1, abs=0.1) and other["irr1_db"] == pytest.approx(46.1, abs=0.1)
+
+
+def test_garbled_error_argument_fails(model):
+    code, figures, _ = run(model, IDEAL, extra=["+lo1_error_deg=nan"])
+    assert code != 0 and "irr1_db" not in figures
+
+
+def test_balanced_paths_read_no_split(model):
+    code, figures, _ = run(model, ideal(cores={"qq": -1.0001}))
+    assert code == 0
+    assert figures["gain_split_db"] == pytest.approx(0, abs=1e-3)
+    assert figures["phase_split_deg"] == pytest.approx(90, abs=1e-6)
+    assert figures["pin_sum"] == pytest.approx(math.sqrt(2) * figures["pin_i"], rel=1e-4)
+
+
+def test_q_path_load_sets_the_split_and_the_pin_readout_finds_it(model):
+    # The Q output 0.8 times as large and turned 5 degrees: 1.94 dB and 85 or 95 degrees
+    near_ideal = ideal(cores={"qq": -1.0001})
+    code, figures, _ = run(model, near_ideal | {"z_qq": 0.8 * cmath.exp(1j * math.radians(5))})
+    assert code == 0
+    assert figures["gain_split_db"] == pytest.approx(1.938, abs=0.005)
+    assert figures["phase_split_deg"] in (pytest.approx(85, abs=0.01), pytest.approx(95, abs=0.01))
+    gain, phase = measure.readout(figures["pin_i"], figures["pin_q"], figures["pin_sum"])
+    assert gain == pytest.approx(figures["gain_split_db"], abs=1e-4)
+    assert phase == pytest.approx(figures["phase_split_deg"], abs=1e-3)
+    # The larger I output reads the other way
+    _, swapped, _ = run(model, near_ideal | {"z_ii": 0.8})
+    assert swapped["gain_split_db"] == pytest.approx(-1.938, abs=0.005)

@@ -10,11 +10,14 @@ import measure  # noqa: E402
 SAVED = "v(rf_p) v(rf_n) v(if_p) v(if_n)"
 
 
-def chain_decks(folder, stop=None, reltol=None, step=None):
-    """One deck for each chain run, in folder; stop, reltol and step replace the bench's own, in every run."""
+def chain_decks(folder, stop=None, reltol=None, step=None, only=None):
+    """One deck for each chain run, or for the runs that only names, in folder; stop, reltol and step
+    replace the bench's own, in every run."""
     circuit = decks.body(decks.ROOT / "benches" / "chain.sp")
     runs = []
     for run, (frequency, (_, own_stop), own_reltol, own_step) in measure.RUNS.items():
+        if only is not None and run not in only:
+            continue
         control = [f"option reltol={reltol or own_reltol}", f"save {SAVED}", f"tran {step or own_step} {(stop or own_stop) * 1e9:g}n",
                    f"wrdata {run}.txt v(rf_p,rf_n) v(if_p,if_n)", "rusage time"]
         runs.append(decks.write(folder, run, f"Chain bench, {run}", decks.set_parameter(circuit, "frf", f"{frequency:g}"), control))

@@ -20,14 +20,21 @@ WIRING = {"ii": ("i", 1), "iq": ("i", 1), "qq": ("q", -1), "qi": ("q", 1)}
 
 
 def ac_results(text):
-    """The load network's output at 10 MHz for a unit current pattern into IF2 I and into IF2 Q."""
+    """The load network at 10 MHz for a unit current pattern into IF2 I and into IF2 Q, read at the IF
+    load (t_i, t_q) and at the I and Q path outputs (z_OUTPUT INPUT)."""
+    def complex_pair(tag, real, imaginary):
+        try:
+            return complex(float(real), float(imaginary))
+        except ValueError:
+            raise MeasureError(f"the .ac result {tag} is not a number: {real} {imaginary}") from None
+
     found = {}
     for tag, real, imaginary in re.findall(r"(?m)^ac_([iq])\s+(\S+)\s+(\S+)\s*$", text):
-        try:
-            found[tag] = complex(float(real), float(imaginary))
-        except ValueError:
-            raise MeasureError(f"the .ac result for IF2 {tag.upper()} is not a number: {real} {imaginary}") from None
-    if set(found) != {"i", "q"}:
+        found[f"t_{tag}"] = complex_pair(f"ac_{tag}", real, imaginary)
+    for tag, *parts in re.findall(r"(?m)^paths_([iq])\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text):
+        found[f"z_i{tag}"] = complex_pair(f"paths_{tag}", *parts[:2])
+        found[f"z_q{tag}"] = complex_pair(f"paths_{tag}", *parts[2:])
+    if set(found) != {"t_i", "t_q", "z_ii", "z_qi", "z_iq", "z_qq"}:
         raise MeasureError("the .ac results for both current patterns are missing from the log")
     return found
 
@@ -58,17 +65,21 @@ def parameters(folder, text):
         values[f"k_{core}"] = sign * tone(data, f"j_{core}", 10e6, SECOND_WINDOW, SECOND_TONES) / upper[path]
         values[f"m_{core}"] = sign * tone(data, f"j_{core}", 20e6, SECOND_WINDOW, SECOND_TONES) / lower[path]
     values |= {"lo2_i": tone(data, "lo2i", 490e6, SECOND_WINDOW, SECOND_TONES),
-               "lo2_q": tone(data, "lo2q", 490e6, SECOND_WINDOW, SECOND_TONES),
-               "t_i": ac["i"], "t_q": ac["q"]}
+               "lo2_q": tone(data, "lo2q", 490e6, SECOND_WINDOW, SECOND_TONES)} | ac
     return values
 
 
-def run_model(folder, values):
+def run_model(folder, values, extra=()):
+    """The chip model's figures for a parameter set; extra holds more plusargs (deliberate errors)."""
     vvp = Path(folder) / "imagemixer_model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(decks.ROOT / "model" / "imagemixer_model.sv")], check=True)
+    if not vvp.is_file():
+        subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(decks.ROOT / "model" / "imagemixer_model.sv")], check=True)
     arguments = [f"+{name}_{part}={getattr(value, part):.12e}" for name, value in values.items() for part in ("real", "imag")]
     arguments = [argument.replace("_real=", "_re=").replace("_imag=", "_im=") for argument in arguments]
-    done = subprocess.run(["vvp", "-N", str(vvp), *arguments, f"+pass_db={PASS_DB}"], capture_output=True, text=True)
+    arguments.append(f"+pass_db={PASS_DB}")
+    if not extra:
+        (Path(folder) / "model.args").write_text("\n".join(arguments) + "\n")
+    done = subprocess.run(["vvp", "-N", str(vvp), *arguments, *extra], capture_output=True, text=True)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
     if done.returncode != 0 or not {"irr1_db", "irr2_db", "both_pass"} <= set(figures):
         raise MeasureError(f"the chip model failed: {(done.stdout + done.stderr).strip()[-300:]}")
@@ -82,20 +93,27 @@ def quad_names(control, netlist):
     return control
 
 
-def main():
-    folder, _, netlist = decks.environment()
+def sample_deck(folder, netlist):
+    """The bench deck for one sample, with the quads named as the netlist names them."""
     deck_text = (decks.ROOT / "benches" / "mismatch.sp").read_text()
     control = deck_text[deck_text.index(".control") + len(".control"):deck_text.index(".endc")].strip().splitlines()
-    control = quad_names(control, netlist)
-    deck = decks.write(folder, "mismatch", "Mismatch bench, one sample", decks.body(decks.ROOT / "benches" / "mismatch.sp"),
-                       control, top=False)
-    (log,), cpu = decks.run_all([deck])
-    values = parameters(folder, log.read_text(errors="replace"))
+    return decks.write(folder, "mismatch", "Mismatch bench, one sample", decks.body(decks.ROOT / "benches" / "mismatch.sp"),
+                       quad_names(control, netlist), top=False)
+
+
+def model_figures(folder, log):
+    """The block parameters of a finished sample deck, and the chip model's figures from them."""
+    values = parameters(folder, Path(log).read_text(errors="replace"))
     figures = run_model(folder, values)
-    figures |= {"lo1_quadrature_deg": measure.phase_difference_deg(values["lo1_i"], values["lo1_q"]),
-                "first_split_db": measure.db(abs(values["h_i"]) / abs(values["h_q"])),
-                "ngspice_cpu_s": cpu}
-    measure.print_figures(figures)
+    return values, figures | {"lo1_quadrature_deg": measure.phase_difference_deg(values["lo1_i"], values["lo1_q"]),
+                              "first_split_db": measure.db(abs(values["h_i"]) / abs(values["h_q"]))}
+
+
+def main():
+    folder, _, netlist = decks.environment()
+    (log,), cpu = decks.run_all([sample_deck(folder, netlist)])
+    _, figures = model_figures(folder, log)
+    measure.print_figures(figures | {"ngspice_cpu_s": cpu})
 
 
 if __name__ == "__main__":
