@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 LAYOUTS := second_mixer polyphase
 
-.PHONY: all chain rtl layout pictures capacitances crossings convergence model-arguments unit test clean
+.PHONY: all chain flow rtl layout pictures capacitances crossings convergence model-arguments sweeps plots unit test clean
 
 all: rtl layout
 
@@ -38,6 +38,10 @@ capacitances: layout
 chain: rtl layout
 	$(SIGNOFF) sim signoff/imagemixer.toml chain --corner tt
 
+# The sequencer through the stock OpenROAD flow, about one CPU-minute
+flow:
+	$(SIGNOFF) sim signoff/imagemixer.toml flow --corner tt
+
 # The chain bench's run lengths and tolerance against 800 ns runs (outside CI, about 50 CPU-minutes)
 CORNER ?= tt
 convergence: rtl layout
@@ -49,6 +53,16 @@ model-arguments: rtl layout
 	$(SIGNOFF) sim signoff/imagemixer.toml mismatch --corner tt --samples 0
 	{ echo "# Chip model parameters without mismatch at tt, written by make model-arguments"; \
 	  cat $(MISMATCH_RUN)/model.args; } > benches/sequencer_model.args
+
+# The chip model across the channel and against LO quadrature and core gain errors, at tt
+SWEEPS_RUN := build/signoff/studies.sim.sweeps/spec/sweeps/tt
+sweeps: rtl layout
+	$(SIGNOFF) sim benches/studies.toml sweeps --corner tt
+
+# Datasheet curves in doc/, from the sweeps and a whole signoff run of the chip (make test)
+SIGNOFF_RUN ?= build/signoff/imagemixer
+plots:
+	$(PYTHON) tools/datasheet_plots.py $(SWEEPS_RUN) $(SIGNOFF_RUN) doc
 
 # Block benches at the crossings of process, passives, supply and temperature (outside CI)
 crossings:

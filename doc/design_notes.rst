@@ -299,6 +299,73 @@ core) the chip model reads the first image at 57.26 dB at tt against 57.89 dB in
 chain's 800 ns reference, and the second image at 50.90 dB at ff_hot against 50.81 dB.
 Both lie within the 2 dB that the model's agreement row allows.
 
+The model bench now makes that comparison itself at tt, with the chain bench's own desired
+and first-image runs beside the parameter deck (`signoff sim signoff/imagemixer.toml model
+--corner tt`, at commit 4f93997). It read the first image at 57.26 dB from the model and
+57.51 dB from the chain, 0.25 dB apart, and the gain at 14.88 against 15.11 dB. Its three
+decks took 452 s of ngspice CPU, 284 s of it in the first-image run.
+
+Where a block slip moves the model
+----------------------------------
+
+The model follows a faulted block, so the planted circuit fault for the model's own rows
+had to be a slip that the model's rejection really feels. The issue proposed one LO1 ring
+capacitor at half its size. Each candidate below was patched into a copy of the project
+and run as `signoff sim signoff/imagemixer.toml mismatch --corner tt --samples 0`
+(commit 4f93997 with the candidate applied):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip in lo1_quadrature
+     - LO1 I/Q phase
+     - Model first image
+   * - none
+     - 89.71 degrees
+     - 57.26 dB
+   * - first ring, one capacitor at half area
+     - 88.90 degrees
+     - 45.04 dB
+   * - first ring, one capacitor at a tenth of its width
+     - 88.21 degrees
+     - 37.11 dB
+   * - first ring, one resistor at a tenth of its length
+     - 87.26 degrees
+     - 33.46 dB
+   * - second ring, one capacitor at half area
+     - 98.66 degrees
+     - 22.61 dB
+   * - second ring, one capacitor at a tenth of its width
+     - 113.1 degrees
+     - 14.09 dB
+
+The second ring corrects most of what the first one gets wrong, but nothing corrects the
+second ring. Its capacitors are the ones whose matching sets the LO1 quadrature: about
+0.17 degree for each percent of mismatch on one capacitor, from the half-area case. The
+planted fault (tests/faults/half_ring_capacitor.patch) therefore halves one capacitor of the
+second ring.
+
+Model sweeps
+------------
+
+`make sweeps` runs the nominal parameter deck at tt with an .ac run of the load network
+across the channel, and then the model at each channel frequency and with each deliberate
+error (commit 4f93997 with the sweeps' finer grid, 19.5 s of ngspice CPU). The mixers'
+gains are held at their 10 MHz values across the channel, because at IF1 the channel spans
+only 2 % of the carrier.
+
+- Across 5 to 15 MHz the first image stays between 57.2 and 57.4 dB. The second image
+  follows the polyphase filter, with notches near 6.5, 9.75 and 15 MHz and its least value,
+  33.2 dB, at the 5 MHz edge, where the lowest pole is furthest away. The gain falls from
+  16.1 dB at 5 MHz to 14.2 dB at 15 MHz.
+- An LO1 phase error of 2 degrees takes the first image to 34.9 dB; the second image hardly
+  moves. The tt parameters already carry 0.3 degree of LO1 error, so the curve is not
+  symmetric about zero.
+- An LO2 phase error of up to 5 degrees leaves the first image within 0.1 dB and keeps the
+  second image between 64.8 and 70.1 dB. It turns the two cores on LO2 Q together, which the
+  double-quadrature sum absorbs.
+- A 2 % gain error on any one core leaves 44.3 dB on the lesser image.
+
 Extracted capacitances of the drawn blocks
 ------------------------------------------
 

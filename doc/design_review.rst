@@ -185,6 +185,9 @@ case yet, the row says so and the item is on the pending list.
      - A slip inside a block moves the model's parameters with the chain, so
        the 2 dB row holds
      - serious
-     - A row of the project's own on the model's rejections at every corner,
-       with the fault aimed at it
-     - not built yet: model_fault and the model bench are on the pending list
+     - Rows of the project's own hold the model's two rejections without
+       mismatch to 30 dB at every corner, from the mismatch bench's block
+       runs. The fault halves one capacitor of the last LO1 ring, which takes
+       the model's first image to 22.6 dB at tt
+     - rows model_image1_rejection and model_image2_rejection; fault
+       half_ring_capacitor; the model bench for model_agreement

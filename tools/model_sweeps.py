@@ -13,8 +13,8 @@ import mismatch  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CHANNEL = np.linspace(5e6, 15e6, 41)
-LO_ERRORS_DEG = np.linspace(-5, 5, 21)
-CORE_ERRORS = np.linspace(-0.05, 0.05, 21)
+LO_ERRORS_DEG = np.linspace(-5, 5, 41)
+CORE_ERRORS = np.linspace(-0.05, 0.05, 41)
 COLUMNS = ["out", "path_i", "path_q"]
 
 

@@ -1,0 +1,249 @@
+aegis-imagemixer datasheet
+==========================
+
+The aegis-imagemixer is a Weaver-Hartley image-reject downconverter for the receiver of a
+5.9 GHz V2X transceiver, in IHP SG13G2. The RF input is mixed with a quadrature 5.4 GHz LO1
+to a 500 MHz first IF in I and Q. Four Gilbert cores, driven by a quadrature 490 MHz LO2 and
+summed in double quadrature, take it to a 10 MHz low IF. The double-quadrature sum rejects the
+first image at 4.9 GHz, and a three-stage RC polyphase filter rejects the second image at
+5.88 GHz, which reaches the low IF in the opposite sequence. Both LO quadratures come from
+two-stage RC-CR rings with limiting buffers. A small sequencer steps a test mux through the I
+path, the Q path and their sum, so that a tester reads the I/Q gain and phase split on one
+analog pin.
+
+Every rejection figure here is taken before any trim.
+
+Block diagram
+-------------
+
+::
+
+   rf_p/n --+--> first_mixer, I (LO1 I) --if1i--+--> second_mixer --if2i--> polyphase --> if_buffer --> if_p/n
+            +--> first_mixer, Q (LO1 Q) --if1q--+    II-QQ, IQ+QI  --if2q-->  3 stages
+   lo1_p/n ---> lo1_quadrature (RC-CR rings, limiters) --> LO1 I, Q
+   lo2_p/n ---> lo2_quadrature (RC-CR rings, limiters) --> LO2 I, Q    if2i_p, if2q_p taps
+   iref    ---> bias --> every tail current                              +--> test_mux --> test_pin
+   test_en, tclk --> sequencer --> sel_i, sel_q, test_done ---------------+
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Content
+     - View in sign-off
+   * - lo1_quadrature, lo2_quadrature
+     - AC-coupled input, two RC-CR rings (rsil, cap_cmim), a limiting pair and emitter followers for each phase
+     - schematic
+   * - first_mixer
+     - two emitter-degenerated Gilbert cells, one for each LO1 phase
+     - schematic
+   * - second_mixer
+     - four Gilbert cores in double quadrature, common-centroid
+     - extracted layout
+   * - polyphase
+     - three passive RC stages (rppd, cap_cmim) with poles near 6.5, 10 and 15 MHz
+     - extracted layout
+   * - if_buffer
+     - emitter-degenerated pair with follower outputs
+     - schematic
+   * - bias
+     - mirrors iref into every tail
+     - schematic
+   * - test_mux
+     - level shifters, transmission gates and summing resistors onto test_pin, off in normal mode
+     - schematic
+   * - sequencer
+     - rtl/sequencer.sv, sg13g2 standard cells through the stock OpenROAD flow
+     - RTL and gate netlist
+
+The design has no feedback amplifier and no self-biased block. Every current is mirrored from
+iref, so the stability and start-up rows of the specification do not apply.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vcc, gnd
+     - supply
+     - analog supply, 2.7 to 3.6 V
+   * - vdig
+     - supply
+     - logic supply for the sequencer, 1.08 to 1.32 V
+   * - rf_p, rf_n
+     - in
+     - RF from a 100 ohm differential source, AC coupled on chip
+   * - lo1_p, lo1_n
+     - in
+     - 5.4 GHz LO1, 0 dBm available, 50 ohm in each leg, AC coupled on chip
+   * - lo2_p, lo2_n
+     - in
+     - 490 MHz LO2, 0 dBm available, 50 ohm in each leg, AC coupled on chip
+   * - iref
+     - in
+     - 100 uA reference current, sunk on chip
+   * - if_p, if_n
+     - out
+     - 10 MHz IF into 1 kohm and 2 pF differential
+   * - test_en
+     - in (vdig)
+     - high starts the test sequence; low holds the sequencer in reset and the test path off
+   * - tclk
+     - in (vdig)
+     - test clock, 50 MHz at most
+   * - test_pin
+     - out
+     - analog test pin, into 10 pF and 100 kohm on the tester
+   * - test_done
+     - out (vdig)
+     - high once the three windows have passed
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vcc
+     - vdig
+     - Temperature
+     - Passives and HBT
+   * - ss_cold
+     - ss
+     - 2.7 V
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - tt
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ff_hot
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 125 C
+     - bcs
+
+The stack row is held at 3.6 V and 125 C at every process corner, and the mismatch row at
+2.7 V and -40 C at the typical process.
+
+Electrical characteristics
+--------------------------
+
+SOURCE_TABLE
+
+Each figure is marked with its view. "Extracted" means the whole chain in ngspice with the
+second mixer and the polyphase filter from their extracted layouts and the other blocks from
+their schematics, with estimated wire loads and junction areas. "Model" means the chip model
+with its parameters from block runs of the same netlists at the same corner. "Logic" means
+Icarus and OpenROAD.
+
+ELECTRICAL_TABLE
+
+The second image at tt reads higher in the chain bench's window than it settles to. An 800 ns
+run gives 67 dB (design notes, convergence study), so the tt column gives the worst-case
+corners their weight and the typical figure its settled value.
+
+Rejection across the channel
+----------------------------
+
+The rows above are taken at the channel's centre (10 MHz). Across the 5 to 15 MHz channel the
+first-image rejection hardly moves, because it is set by the double-quadrature sum. The
+second-image rejection follows the polyphase filter, with notches near its three poles and its
+least value at the lower channel edge.
+
+.. image:: channel_rejection.png
+
+CHANNEL_TEXT
+
+Sensitivity to quadrature and gain errors
+-----------------------------------------
+
+The model with deliberate errors added to the measured tt parameters (``make sweeps``):
+
+.. image:: error_sensitivity.png
+
+ERRORS_TEXT
+
+Mismatch
+--------
+
+.. image:: mismatch.png
+
+MISMATCH_TEXT
+
+Test mode
+---------
+
+While test_en is low the sequencer is held in reset, the test mux is off and its level
+shifters draw no current. When test_en rises the sequencer releases its reset two tclk edges
+later and then steps through three windows of 16 tclk cycles, with one idle cycle between
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - sel_i
+     - sel_q
+     - test_pin carries
+   * - I
+     - 1
+     - 0
+     - I/2, half the if2i_p tap
+   * - Q
+     - 0
+     - 1
+     - Q/2
+   * - Sum
+     - 1
+     - 1
+     - (I+Q)/2
+   * - Done
+     - 0
+     - 0
+     - nothing; test_done is high until test_en falls
+
+The tester reads the 10 MHz amplitude of each window (I, Q and S as read). The halves cancel,
+so the split is
+
+* gain split = 20 log10(I / Q),
+* phase split = arccos((S^2 - I^2 - Q^2) / (2 I Q)).
+
+For example, readings of 10.00, 10.00 and 14.142 mV give 0 dB and 90.0 degrees, and 10.00,
+10.00 and 14.018 mV give 91.0 degrees. Near 90 degrees a 0.5 % error in S gives 0.6 degree.
+test_en falling at any time clears the sequence at once; raising it again starts a fresh one.
+
+Chip model
+----------
+
+model/imagemixer_model.sv is a phasor model with real variables. It takes as plusargs the two
+first-stage path gains for each sideband of LO1 (LO1 phases included), the four core gains of
+the second stage for each sideband of LO2 (LO2 phases included), the polyphase filter and IF
+buffer from IF2 to the load, and the load network from IF2 to the I and Q path outputs. From
+these it works out the desired channel and both images, and prints the gain, both rejections,
+the core gain pattern (A, B, C, D) and the test-pin readings of each window. Its ports give the
+test-pin amplitude for the selects applied, and the gain and phase split of the paths.
+
+The parameters come from one deck of the whole signal path (benches/mismatch.sp): a 15 ns
+transient of the first stage with the desired channel and an image tone, a 130 ns transient
+of the second stage driven in quadrature on both sidebands, and an .ac run of the load network.
+The mismatch bench runs it once a sample; the model bench runs it at tt beside the chain's
+desired and first-image transients and compares the two first-image rejections.
+
+MODEL_TEXT
+
+Sign-off
+--------
+
+``make test`` runs the unit tests and then ``signoff run`` on each configuration in signoff/.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF_TEXT

@@ -1,0 +1,11 @@
+# Worst setup and hold slack at each corner on the extracted parasitics, one section a corner and check
+set report $::env(REPORTS_DIR)/6_corner_slack.rpt
+close [open $report w]
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup max hold min} {
+    set channel [open $report a]
+    puts $channel "corner $corner $check"
+    close $channel
+    report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4 >> $report
+  }
+}
