@@ -291,6 +291,41 @@ settled from 400 ns where it is low enough to matter. With the desired and secon
 runs at the 7 ps cap, the CI run on commit 665c407 read 13.729 dB, 58.56 dB and 50.54 dB
 at ff_hot, within 0.3 dB of the same reference.
 
+Sequencer through the stock flow
+--------------------------------
+
+The platform's stock power grid stopped with PDN-0185 on a 40 um core, because its
+TopMetal1 stripes (75.6 um pitch, 13.6 um offset) need a core of about 100 um. The
+sequencer has its own grid now (flow/sequencer/pdn.tcl): Metal1 rails, TopMetal1 stripes
+at 20.16 um and a 2.2 um TopMetal1 and TopMetal2 ring 2 um outside the core, which keeps
+the die at 60 x 62 um.
+
+Synthesis first ran with abc's delay target at 0 ps. The platform reads that target from
+an SDC line that sets clk_period or from a literal -period, and with -period $period it
+read 0. The SDC now sets clk_period, and abc gets 20000 ps.
+
+The kit's DRC deck, run by the flow's `make drc`, reports 15 markers on the finished block,
+all of them layer density and coverage rules over the whole die or an 800 um window. Those
+are met by the chip's fill, and a 60 um block can't meet them alone (USE_FILL cleared only
+the TopMetal2 rule). The flow bench prints them as density_markers, apart from the
+violations, which count the router's DRC, antenna nets, every other KLayout marker and the
+slew, capacitance and fanout violations.
+
+Model test mode with every core on
+----------------------------------
+
+The first model of the test pin took its readings from the path outputs with all four
+second-stage cores on. The logic bench then found that no LO1 error moved the phase split,
+and the model showed a 10 % first-stage Q gain error leaving the split at -0.007 dB while
+the first image fell to 26.8 dB. That is the fault of review case 12, which the chip cures
+by switching QQ and IQ off in test mode, but the model had not followed the chip. The model
+now reads the pins with II driving if2i and QI driving if2q alone. The nominal tt
+parameters then give 0.018 dB and 89.66 degrees, against the testpin bench's direct
+measurement of 0.0015 dB and 89.64 degrees in the CI run on commit 1a812d9, and 3 degrees
+of LO1 error read as 92.66 degrees. Icarus 13 returns an empty string for a conditional
+expression whose branch is a $sformatf call, so the sequencer testbench builds its message
+prefix with an if statement.
+
 Model against the chain
 -----------------------
 

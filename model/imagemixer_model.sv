@@ -4,7 +4,8 @@
 // above its LO comes out as g x, one below it as g conj(x). The model works out the 10 MHz output
 // for the desired channel and both images and prints both rejections, and the core gains with
 // their LO2 phases taken out give the A zL + B z*L* + C zL* + D z*L coefficients. In test mode the
-// pin carries the amplitude that the mux passes in each window, per volt of RF at the pins.
+// pin carries the amplitude that the mux passes in each window, per volt of RF at the pins, with
+// the QQ and IQ cores switched off as the chip switches them.
 module imagemixer_model (
     input  logic test_en,
     input  logic sel_i,
@@ -54,9 +55,9 @@ module imagemixer_model (
   real core_error[4];
 
   // One case through the chain, for a unit RF phasor at the pins
-  task automatic chain(input bit rf_below_lo1, input bit if1_below_lo2, output real re, output real im,
-                       output real i2_re, output real i2_im, output real q2_re, output real q2_im);
-    real x_i_re, x_i_im, x_q_re, x_q_im, g_re, g_im, p_re, p_im;
+  task automatic chain(input bit rf_below_lo1, input bit if1_below_lo2, output real re, output real im);
+    real x_i_re, x_i_im, x_q_re, x_q_im, g_re, g_im;
+    real i2_re, i2_im, q2_re, q2_im, p_re, p_im;
 
     if (rf_below_lo1) begin
       x_i_re = g_i_re; x_i_im = g_i_im;
@@ -163,10 +164,11 @@ module imagemixer_model (
   endtask
 
   real desired_re, desired_im, image1_re, image1_im, image2_re, image2_im;
-  real i2_re[3], i2_im[3], q2_re[3], q2_im[3];
   real irr1_db, irr2_db;
 
-  // Test mode: path outputs for the desired channel, and the pin readings of each window
+  // Test mode: the QQ and IQ cores are off, so if2i carries II alone and if2q QI alone. The
+  // path outputs for the desired channel give the pin readings of each window.
+  real test_i_re, test_i_im, test_q_re, test_q_im;
   real path_i_re, path_i_im, path_q_re, path_q_im, product_re, product_im;
   real pin_i, pin_q, pin_sum;
 
@@ -177,16 +179,18 @@ module imagemixer_model (
                          sel_i === 1'b0 && sel_q === 1'b1 ? pin_q : 0.0;
 
   task automatic test_mode;
-    multiply(z_re[0][0], z_im[0][0], i2_re[0], i2_im[0], path_i_re, path_i_im);
-    multiply(z_re[0][1], z_im[0][1], q2_re[0], q2_im[0], product_re, product_im);
+    multiply(core_gain_re[0][II], core_gain_im[0][II], h_i_re, h_i_im, test_i_re, test_i_im);
+    multiply(core_gain_re[0][QI], core_gain_im[0][QI], h_q_re, h_q_im, test_q_re, test_q_im);
+    multiply(z_re[0][0], z_im[0][0], test_i_re, test_i_im, path_i_re, path_i_im);
+    multiply(z_re[0][1], z_im[0][1], test_q_re, test_q_im, product_re, product_im);
     path_i_re += product_re; path_i_im += product_im;
-    multiply(z_re[1][0], z_im[1][0], i2_re[0], i2_im[0], path_q_re, path_q_im);
-    multiply(z_re[1][1], z_im[1][1], q2_re[0], q2_im[0], product_re, product_im);
+    multiply(z_re[1][0], z_im[1][0], test_i_re, test_i_im, path_q_re, path_q_im);
+    multiply(z_re[1][1], z_im[1][1], test_q_re, test_q_im, product_re, product_im);
     path_q_re += product_re; path_q_im += product_im;
     pin_i = magnitude(path_i_re, path_i_im) / 4.0;
     pin_q = magnitude(path_q_re, path_q_im) / 4.0;
     pin_sum = magnitude(path_i_re + path_q_re, path_i_im + path_q_im) / 4.0;
-    if (pin_i == 0.0 || pin_q == 0.0) $fatal(1, "model: a path output is zero, so the load is not a measured one");
+    if (pin_i == 0.0 || pin_q == 0.0) $fatal(1, "model: a path output is zero, so the parameters are not measured ones");
     gain_split_db = 20.0 * $log10(pin_i / pin_q);
     divide(path_i_re, path_i_im, path_q_re, path_q_im, product_re, product_im);
     phase_split_deg = $abs($atan2(product_im, product_re)) * 180.0 / 3.14159265358979;
@@ -217,9 +221,9 @@ module imagemixer_model (
 
     // Desired 5.9 GHz: above LO1, IF1 above LO2; first image 4.9 GHz: below LO1;
     // second image 5.88 GHz: above LO1, its 480 MHz IF1 below LO2
-    chain(1'b0, 1'b0, desired_re, desired_im, i2_re[0], i2_im[0], q2_re[0], q2_im[0]);
-    chain(1'b1, 1'b0, image1_re, image1_im, i2_re[1], i2_im[1], q2_re[1], q2_im[1]);
-    chain(1'b0, 1'b1, image2_re, image2_im, i2_re[2], i2_im[2], q2_re[2], q2_im[2]);
+    chain(1'b0, 1'b0, desired_re, desired_im);
+    chain(1'b1, 1'b0, image1_re, image1_im);
+    chain(1'b0, 1'b1, image2_re, image2_im);
     if (magnitude(image1_re, image1_im) == 0.0 || magnitude(image2_re, image2_im) == 0.0)
       $fatal(1, "model: an image leaves no output, so the parameters are not measured ones");
 

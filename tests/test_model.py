@@ -164,3 +164,24 @@ def test_q_path_load_sets_the_split_and_the_pin_readout_finds_it(model):
     # The larger I output reads the other way
     _, swapped, _ = run(model, near_ideal | {"z_ii": 0.8})
     assert swapped["gain_split_db"] == pytest.approx(-1.938, abs=0.005)
+
+
+def test_test_mode_reads_the_first_stage_split(model):
+    # With QQ and IQ off the pin sees the first-stage paths: 3 degrees of LO1 error read as 93 or 87
+    # degrees, and the Q path 10 % stronger reads -0.83 dB
+    near_ideal = ideal(cores={"qq": -1.0001})
+    _, later, _ = run(model, near_ideal, extra=["+lo1_error_deg=3"])
+    _, earlier, _ = run(model, near_ideal, extra=["+lo1_error_deg=-3"])
+    assert {round(later["phase_split_deg"], 3), round(earlier["phase_split_deg"], 3)} == {87.0, 93.0}
+    _, stronger, _ = run(model, near_ideal | {"h_q": near_ideal["h_q"] * 1.1})
+    assert stronger["gain_split_db"] == pytest.approx(-0.828, abs=0.002)
+    _, weaker, _ = run(model, near_ideal | {"h_q": near_ideal["h_q"] * 0.9})
+    assert weaker["gain_split_db"] == pytest.approx(0.915, abs=0.002)
+
+
+def test_test_mode_ignores_the_cores_it_switches_off(model):
+    near_ideal = ideal(cores={"qq": -1.0001})
+    _, base, _ = run(model, near_ideal)
+    _, changed, _ = run(model, near_ideal | {"k_qq": near_ideal["k_qq"] * 1.2, "k_iq": near_ideal["k_iq"] * 0.8})
+    assert changed["gain_split_db"] == pytest.approx(base["gain_split_db"], abs=1e-6)
+    assert changed["irr1_db"] < 30

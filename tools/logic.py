@@ -13,9 +13,8 @@ from measure import MeasureError  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "benches" / "sequencer_tb.sv", ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "imagemixer_model.sv"]
 ARGUMENTS = ROOT / "benches" / "sequencer_model.args"
-# One model error alone barely moves the phase split, since an LO1 error turns both path
-# outputs alike. With half a QI core as well, the pin reads about 2.5 dB and 88.3 degrees.
-RUNS = {"nominal": [], "skewed": ["+lo1_error_deg=10", "+core_error_qi=-0.5"]}
+# 3 degrees of LO1 error and a QI core 10 % weak, which the pin reads as about 0.9 dB and 92.7 degrees
+RUNS = {"nominal": [], "skewed": ["+lo1_error_deg=3", "+core_error_qi=-0.1"]}
 
 
 def model_arguments(path):
