@@ -184,10 +184,22 @@ error set them, and a 10 ps cap moved the first image from 54.3 to 51.7 dB while
 the steps sit on the cap and a run takes 1.3 to 1.6 times less CPU. The gain holds
 within 0.05 dB there, but the first-image residue, 0.13 % of the desired tone, moved
 by 1.2 dB, so the first-image run keeps reltol 1e-4 and a 5 ps cap. The desired and
-second-image runs take reltol 3e-4 and a 7 ps cap, which changed the gain by 0.006 dB
+second-image runs first took reltol 3e-4 and a 7 ps cap, which changed the gain by 0.006 dB
 and the convergence study's figures by 0.01 dB, and the iip3 and testpin benches follow
 them. In the testpin bench a 10 ps cap read the same split as a 5 ps one within 0.01 dB
-and 0.01 degree, with 35 % fewer steps. The KLU solver took another factor of 1.5 over Sparse 1.3 on the chain with the
+and 0.01 degree, with 35 % fewer steps.
+
+Adding the model bench took CI to 129.8 CPU-minutes (the CI run on commit 1a812d9), over
+its budget of 120. Every ngspice run costs more there than alone: the model bench's desired
+run took 147 s beside two helpers and 196 s in CI, and the chain's copy of the same deck
+315 s, with up to 16 ngspice processes on the 8 cores. Two changes followed. The desired and
+second-image runs, testpin and iip3 take a 10 ps cap, where their steps still sat on the
+7 ps one. At ff_hot that read 13.696 dB, 58.52 dB and 50.52 dB (`signoff sim ... chain
+--corner ff_hot` on commit 8a4cd7e with the cap changed), within 0.04 dB of the 7 ps run and
+0.3 dB of the 800 ns reference, with 17 % fewer steps; testpin read its split errors as
+0.004 dB and 0.10 degree with 9 % fewer steps. And the command benches hold fewer cores: the
+chain runs its three transients two at a time and the model bench one at a time. A higher
+integration order (maxord 3) left the step count unchanged and was dropped. The KLU solver took another factor of 1.5 over Sparse 1.3 on the chain with the
 drawn blocks (60 ns of the desired run, 52 s against 79 s of CPU).
 
 I-to-Q coupling in the drawn second mixer

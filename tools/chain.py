@@ -1,4 +1,4 @@
-"""Chain bench: the desired channel and both images, three transients at once."""
+"""Chain bench: the desired channel and both images, three transients two at a time."""
 
 import sys
 from pathlib import Path
@@ -26,7 +26,9 @@ def chain_decks(folder, stop=None, reltol=None, step=None, only=None):
 
 def main():
     folder, _, _ = decks.environment()
-    _, cpu = decks.run_all(chain_decks(folder))
+    # Two at a time, the first image and then the desired channel beside the second image, so a corner
+    # holds two cores and the machine is not oversubscribed
+    _, cpu = decks.run_all(chain_decks(folder)[::-1], at_once=2)
     measure.print_figures(measure.chain_figures(folder) | {"ngspice_cpu_s": cpu})
 
 

@@ -1,18 +1,19 @@
-"""Runs bench decks as several single-thread ngspice processes at once, on the cells that signoff supplies."""
+"""Runs bench decks as single-thread ngspice processes side by side, on the cells that signoff supplies."""
 
 import os
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 # Transient accuracy of the testpin bench, which reads the desired channel at the pin and at the path
-# outputs, so it takes the chain's choice for the desired run (design notes). A 10 ps cap read the
-# same split within 0.01 dB and 0.01 degree. The operating point keeps the kit-wide reltol of 1e-4.
-TRANSIENT_STEP = "7p"
+# outputs, so it takes the chain's choice for the desired run (design notes). The operating point
+# keeps the kit-wide reltol of 1e-4.
+TRANSIENT_STEP = "10p"
 TRANSIENT_OPTIONS = ["option reltol=3e-4"]
 # ngspice goes on after these, so its log is searched for them
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|warning from checkvalid|"
@@ -81,20 +82,22 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_all(decks):
-    """Run every deck at once in its own folder, one ngspice thread each; fail on any error in any log.
+def run_all(decks, at_once=None):
+    """Run the decks, each in its own folder with one ngspice thread, at most at_once of them at a time
+    (all at once by default) and in the order given; fail on any error in any log.
 
-    Returns the logs and the CPU seconds that the ngspice processes took together.
+    Returns the logs, in the order given, and the CPU seconds that the ngspice processes took together.
     """
     start = children_cpu()
-    processes = []
-    for deck in decks:
-        log = open(deck.with_suffix(".log"), "w")
-        processes.append((deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)))
+
+    def run(deck):
+        with open(deck.with_suffix(".log"), "w") as log:
+            return subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT).returncode
+
+    with ThreadPoolExecutor(max_workers=at_once or len(decks)) as pool:
+        codes = list(pool.map(run, decks))
     failed = []
-    for deck, log, process in processes:
-        code = process.wait()
-        log.close()
+    for deck, code in zip(decks, codes):
         text = deck.with_suffix(".log").read_text(errors="replace")
         if code != 0 or (failure := FAILURES.search(text)):
             failed.append(f"{deck.name}: " + (f"exit code {code}" if code else failure.group(0).strip()))

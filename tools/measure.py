@@ -130,8 +130,8 @@ IF = 10e6
 # residue, 0.13 % of the desired tone, wants 200 ns, the kit-wide reltol and a 5 ps cap. The second
 # image's residue rides on the slowest mode of the loaded polyphase (about 70 ns), which the onset of
 # its own tone excites, so that run is read from 400 ns.
-RUNS = {"desired": (5.9e9, (150e-9, 250e-9), "3e-4", "7p"), "image1": (4.9e9, (200e-9, 300e-9), "1e-4", "5p"),
-        "image2": (5.88e9, (400e-9, 500e-9), "3e-4", "7p")}
+RUNS = {"desired": (5.9e9, (150e-9, 250e-9), "3e-4", "10p"), "image1": (4.9e9, (200e-9, 300e-9), "1e-4", "5p"),
+        "image2": (5.88e9, (400e-9, 500e-9), "3e-4", "10p")}
 
 
 def cpu_seconds(log):

@@ -28,7 +28,7 @@ def agreement(model, desired, image1):
 def main():
     folder, _, netlist = decks.environment()
     runs = ("desired", "image1")
-    logs, cpu = decks.run_all([mismatch.sample_deck(folder, netlist), *chain.chain_decks(folder, only=runs)])
+    logs, cpu = decks.run_all([mismatch.sample_deck(folder, netlist), *chain.chain_decks(folder, only=runs)], at_once=1)
     _, model = mismatch.model_figures(folder, logs[0])
     gains = {run: measure.conversion(folder, run, measure.RUNS[run][0], measure.RUNS[run][1]) for run in runs}
     measure.print_figures(agreement(model, gains["desired"], gains["image1"]) | {"ngspice_cpu_s": cpu})
