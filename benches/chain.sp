@@ -46,23 +46,23 @@ cload if_p if_n 2p
 
 xdut vcc 0 vdig rf_p rf_n lo1_p lo1_n lo2_p lo2_n iref if_p if_n test_en sel_i sel_q test_pin imagemixer
 
-* tools/chain.py runs the three cases two at a time, with the lengths, windows and tolerances
+* tools/chain.py runs the three cases as separate decks, with the lengths, windows, tolerances and methods
 * of measure.RUNS; this block does the same one after another, for a run by hand.
 .control
-option reltol=3e-4
+option reltol=3e-4 method=trap
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
 tran 10p 250n
 wrdata desired.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 alterparam frf=4.9e9
 reset
-option reltol=1e-4
+option reltol=1e-4 method=gear
 tran 5p 300n
 wrdata image1.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 alterparam frf=5.88e9
 reset
-option reltol=3e-4
+option reltol=3e-4 method=gear
 tran 10p 500n
 wrdata image2.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time

@@ -192,15 +192,29 @@ and 0.01 degree, with 35 % fewer steps.
 Adding the model bench took CI to 129.8 CPU-minutes (the CI run on commit 1a812d9), over
 its budget of 120. Every ngspice run costs more there than alone: the model bench's desired
 run took 147 s beside two helpers and 196 s in CI, and the chain's copy of the same deck
-315 s, with up to 16 ngspice processes on the 8 cores. Two changes followed. The desired and
-second-image runs, testpin and iip3 take a 10 ps cap, where their steps still sat on the
-7 ps one. At ff_hot that read 13.696 dB, 58.52 dB and 50.52 dB (`signoff sim ... chain
---corner ff_hot` on commit 8a4cd7e with the cap changed), within 0.04 dB of the 7 ps run and
-0.3 dB of the 800 ns reference, with 17 % fewer steps; testpin read its split errors as
-0.004 dB and 0.10 degree with 9 % fewer steps. And the command benches hold fewer cores: the
-chain runs its three transients two at a time and the model bench one at a time. A higher
-integration order (maxord 3) left the step count unchanged and was dropped. The KLU solver took another factor of 1.5 over Sparse 1.3 on the chain with the
-drawn blocks (60 ns of the desired run, 52 s against 79 s of CPU).
+315 s, with up to 16 ngspice processes on the 8 cores. What followed, with the runs that
+showed it:
+
+- The desired and second-image runs take a 10 ps cap, where their steps still sat on the
+  7 ps one. At ff_hot that read 13.696 dB, 58.52 dB and 50.52 dB (`signoff sim ... chain
+  --corner ff_hot` on commit 8a4cd7e with the cap changed), within 0.04 dB of the 7 ps run
+  and 0.3 dB of the 800 ns reference, with 17 % fewer steps.
+- The desired run takes the trapezoidal rule. On the CI decks of commit bd24f49 it read the
+  gain within 0.035 dB of gear at every corner (15.107, 15.591 and 13.731 dB at tt, ss_cold
+  and ff_hot) with 23 % fewer steps and about 30 % less CPU. On the first image it read
+  62.16 dB against gear's 57.48 dB, so the image runs and the mismatch deck keep gear (the
+  trapezoidal rule moved the model's first image by 2 dB there, with no saving).
+- The testpin and iip3 benches keep gear and the 7 ps cap. A 10 ps cap gave testpin 9 %
+  fewer steps but more CPU (1635 s against 1472 s in CI), and iip3 the same, and the
+  trapezoidal rule gained testpin nothing after 11 minutes of its runs.
+- The command benches hold fewer cores. The chain runs its three transients one after
+  another, and two at a time at the slow corner, whose runs take 1.6 times as long. The model
+  bench runs its decks one after another. With the 10 ps caps and fewer processes (the CI
+  run on commit bd24f49) the mismatch samples took 33 s each against 38 s, and the whole
+  run 125.4 CPU-minutes.
+- A higher integration order (maxord 3) left the step count unchanged. Reading the second
+  image before 400 ns or IIP3 before 200 ns moved them by 1 to 3 dB (from the CI run's own
+  waveforms), so the run lengths stay.
 
 I-to-Q coupling in the drawn second mixer
 -----------------------------------------

@@ -23,7 +23,7 @@ def main():
     reference, bench = Path(folder) / "reference", Path(folder) / "bench"
     for path in (reference, bench):
         path.mkdir(exist_ok=True)
-    runs = chain.chain_decks(reference, stop=STOP, reltol=RELTOL, step=STEP) + chain.chain_decks(bench)
+    runs = chain.chain_decks(reference, stop=STOP, reltol=RELTOL, step=STEP, method="gear") + chain.chain_decks(bench)
     _, cpu = decks.run_all(runs)
 
     # The reference window by window shows what has settled and when

@@ -11,9 +11,9 @@ from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 # Transient accuracy of the testpin bench, which reads the desired channel at the pin and at the path
-# outputs, so it takes the chain's choice for the desired run (design notes). The operating point
-# keeps the kit-wide reltol of 1e-4.
-TRANSIENT_STEP = "10p"
+# outputs. It keeps gear and the 7 ps cap: a 10 ps cap or the trapezoidal rule cost it more CPU, not
+# less, because of its logic edges (design notes). The operating point keeps the kit-wide reltol.
+TRANSIENT_STEP = "7p"
 TRANSIENT_OPTIONS = ["option reltol=3e-4"]
 # ngspice goes on after these, so its log is searched for them
 FAILURES = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|warning from checkvalid|"
