@@ -203,7 +203,7 @@ showed it:
   gain within 0.035 dB of gear at every corner (15.107, 15.591 and 13.731 dB at tt, ss_cold
   and ff_hot) with 23 % fewer steps and about 30 % less CPU. On the first image it read
   62.16 dB against gear's 57.48 dB, so the image runs and the mismatch deck keep gear (the
-  trapezoidal rule moved the model's first image by 2 dB there, with no saving).
+  trapezoidal rule moved the model's first image by 2 to 5 dB there, with no saving).
 - The testpin and iip3 benches keep gear and the 7 ps cap. A 10 ps cap gave testpin 9 %
   fewer steps but more CPU (1635 s against 1472 s in CI), and iip3 the same, and the
   trapezoidal rule gained testpin nothing after 11 minutes of its runs.
