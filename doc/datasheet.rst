@@ -241,8 +241,13 @@ first-stage path gains for each sideband of LO1 (LO1 phases included), the four 
 the second stage for each sideband of LO2 (LO2 phases included), the polyphase filter and IF
 buffer from IF2 to the load, and the load network from IF2 to the I and Q path outputs. From
 these it works out the desired channel and both images, and prints the gain, both rejections,
-the core gain pattern (A, B, C, D) and the test-pin readings of each window. Its ports give the
-test-pin amplitude for the selects applied, and the gain and phase split of the paths.
+the core gain pattern (A, B, C, D) and the test-pin readings of each window. For the readings
+it switches the QQ and IQ cores off, as the chip does in test mode, so that if2i and if2q carry
+the first-stage I and Q paths alone. Its ports give the test-pin amplitude for the selects
+applied, and the gain and phase split that the pin should read. The sequencer testbench
+(benches/sequencer_tb.sv) drives the model's selects from the sequencer, applies the readout
+arithmetic to the pin amplitudes of each window and checks that it returns the model's own split,
+on the nominal parameters and on parameters with 3 degrees of LO1 error and a QI core 10 % weak.
 
 The parameters come from one deck of the whole signal path (benches/mismatch.sp): a 15 ns
 transient of the first stage with the desired channel and an image tone, a 130 ns transient
