@@ -41,14 +41,15 @@ wire loads and junction areas.
 | Test-pin phase split against direct measurement | at most 1 degree | 0.10 degree | tt, worse of balanced and skewed | met, extracted core |
 | Supply current at 3.3 V | at most 30 mA | 22.5 mA | tt | met, extracted core |
 | Input IP3 (stretch) | at least -10 dBm | -7.2 dBm | tt | met, extracted core |
-| Model first-image rejection against transistors | within 2 dB | | | model bench not built |
-| Sequencer bench, reset test and OpenROAD flow | | | | not built |
+| Model first-image rejection against transistors | within 2 dB | 0.25 dB | tt (CI run on commit 002469e) | met, model and extracted core |
+| Sequencer bench errors, reset unknowns, flow violations | 0 each | 0, 0, 0 | CI run on commit 002469e | met, logic |
+| Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 14.02 ns and 0.145 ns | CI run on commit 002469e | met, logic |
 
 The second image at tt reads 73 dB over the bench's window and settles to 67 dB in an 800 ns
 run; the design notes keep that convergence study. The skewed test-pin case loads if2q with a
 kit resistor and capacitor, a true split of 0.92 dB and 86.9 degrees. The model's agreement
 with the transistors (57.3 against 57.9 dB at tt without mismatch) is recorded in the design
-notes; the row's own bench comes with the chip model's next revision.
+notes. The first-image figures are taken with gear at a 5 ps cap, which a 3 ps run shows to be off by up to 5 dB (61.9, 61.5 and 63.5 dB at tt, ss_cold and ff_hot at 3 ps); the correction is open on issue 7.
 
 The drawn blocks have configurations of their own, which both end in SIGNOFF PASS:
 
