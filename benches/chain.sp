@@ -56,7 +56,7 @@ wrdata desired.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 alterparam frf=4.9e9
 reset
-option reltol=1e-4 method=gear
+option reltol=1e-4 method=trap
 tran 5p 300n
 wrdata image1.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time

@@ -62,7 +62,10 @@ iqp 0 if2q_p dc 0 ac {inject_q}
 iqn if2q_n 0 dc 0 ac {inject_q}
 
 .control
-* First stage, LO2 at rest: 5 ns to settle, 10 ns window
+* First stage, LO2 at rest: 5 ns to settle, 10 ns window. The trapezoidal rule at a
+* 5 ps cap reads the LO1 phases as gear does at 2 ps (within 0.6 dB of the first
+* image at every corner) for 30 % less CPU; gear at 5 ps read up to 6 dB low.
+option method=trap
 save v(rf_p) v(rf_n) v(if1i_p) v(if1i_n) v(if1q_p) v(if1q_n) v(xmix1.qi_p) v(xmix1.qi_n) v(xmix1.qq_p) v(xmix1.qq_n)
 tran 5p 15n
 wrdata first_stage.txt v(rf_p,rf_n) v(if1i_p,if1i_n) v(if1q_p,if1q_n) v(xmix1.qi_p,xmix1.qi_n) v(xmix1.qq_p,xmix1.qq_n)
@@ -74,13 +77,14 @@ rusage time
 * named as in the flat extraction of the drawn block (xii_xq1); tools/mismatch.py
 * turns the names back when the schematic is simulated.
 * A looser reltol than the first stage's, which must hold the LO1 phases to
-* 0.05 degree, leaves the core gains within 0.05 %.
+* 0.05 degree, leaves the core gains within 0.05 %. Gear again: the trapezoidal
+* rule moved the first image by 2 dB through this stage.
 alterparam rf_on=0
 alterparam lo1_on=0
 alterparam lo2_on=1
 alterparam drive_on=1
 reset
-option reltol=3e-4
+option reltol=3e-4 method=gear
 save v(if1i_p) v(if1i_n) v(if1q_p) v(if1q_n) v(xmix2.li_p) v(xmix2.li_n) v(xmix2.lq_p) v(xmix2.lq_n)
 save @q.xmix2.xii_xq1.qnpn13g2[ic] @q.xmix2.xii_xq2.qnpn13g2[ic] @q.xmix2.xii_xq3.qnpn13g2[ic] @q.xmix2.xii_xq4.qnpn13g2[ic]
 save @q.xmix2.xqq_xq1.qnpn13g2[ic] @q.xmix2.xqq_xq2.qnpn13g2[ic] @q.xmix2.xqq_xq3.qnpn13g2[ic] @q.xmix2.xqq_xq4.qnpn13g2[ic]

@@ -1,4 +1,5 @@
-"""Convergence study of the chain bench: its own runs against 800 ns runs at the kit-wide reltol."""
+"""Convergence study of the chain bench: its own runs against 800 ns runs by gear at the kit-wide reltol
+and a 3 ps cap."""
 
 import sys
 from pathlib import Path
@@ -11,7 +12,9 @@ import measure  # noqa: E402
 STOP = 800e-9
 SPAN = 100e-9
 RELTOL = "1e-4"
-STEP = "5p"
+# Gear at 5 ps misread the first image by up to 5 dB; at 3 ps it is within 0.3 dB of 2 ps in the
+# mismatch deck's first stage.
+STEP = "3p"
 
 
 def windows(start):
