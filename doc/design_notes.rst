@@ -202,8 +202,8 @@ showed it:
 - The desired run takes the trapezoidal rule. On the CI decks of commit bd24f49 it read the
   gain within 0.035 dB of gear at every corner (15.107, 15.591 and 13.731 dB at tt, ss_cold
   and ff_hot) with 23 % fewer steps and about 30 % less CPU. On the first image it read
-  62.16 dB against gear's 57.48 dB, so the image runs and the mismatch deck keep gear (the
-  trapezoidal rule moved the model's first image by 2 to 5 dB there, with no saving).
+  62.16 dB against gear's 57.48 dB, so the image runs and the mismatch deck first kept gear.
+  A finer step later showed that gear at 5 ps was the one that was off (next section).
 - The testpin and iip3 benches keep gear and the 7 ps cap. A 10 ps cap gave testpin 9 %
   fewer steps but more CPU (1635 s against 1472 s in CI), and iip3 the same, and the
   trapezoidal rule gained testpin nothing after 11 minutes of its runs.
@@ -215,6 +215,30 @@ showed it:
 - A higher integration order (maxord 3) left the step count unchanged. Reading the second
   image before 400 ns or IIP3 before 200 ns moved them by 1 to 3 dB (from the CI run's own
   waveforms), so the run lengths stay.
+
+First image misread by gear at 5 ps
+-----------------------------------
+
+The first-image figures of the CI run on commit 002469e moved the wrong way with the
+corners (57.51, 64.54 and 58.56 dB at tt, ss_cold and ff_hot), and a 3 ps cap read 61.90,
+61.52 and 63.54 dB in the same decks. In the mismatch deck's first stage at tt, gear read
+the model's first image at 57.26, 61.00, 62.38 and 62.68 dB with caps of 5, 4, 3 and 2 ps,
+and the LO1 phase at 89.71 degrees at 5 ps against 89.86 degrees at 2 ps. The first-image
+residue is set by about 0.15 degree of LO1 quadrature error, and gear's truncation error, at
+37 steps to each LO1 period, added as much again. The convergence study could not see it,
+since its 800 ns reference also ran gear at 5 ps.
+
+Fix: the first-image chain run and the mismatch deck's first stage take the trapezoidal rule
+at the same 5 ps cap and reltol 1e-4, and the convergence reference runs gear at 3 ps. The
+chain's first-image run read 62.16, 61.73 and 64.20 dB at tt, ss_cold and ff_hot (`signoff
+sim signoff/imagemixer.toml chain` with that run's method changed, on commits 002469e and
+62b927c, which differ only in their documents), within
+0.7 dB of gear at 3 ps. The mismatch deck read the model's first image at 62.73, 64.94 and
+65.00 dB (`signoff sim signoff/imagemixer.toml mismatch --samples 0`, commit 4c8cc66),
+against 62.68, 64.34 and 64.65 dB with gear at 2 ps, and its whole run took 14.7, 20.6 and
+14.8 s of ngspice CPU against 30 s at ss_cold and 21 s at ff_hot for gear at 2 ps. The
+second stage keeps gear, since the trapezoidal rule there moved the first image by 2 dB.
+The second image, set at 10 MHz by the polyphase filter, keeps gear at 10 ps.
 
 I-to-Q coupling in the drawn second mixer
 -----------------------------------------
@@ -373,7 +397,9 @@ The model follows a faulted block, so the planted circuit fault for the model's 
 had to be a slip that the model's rejection really feels. The issue proposed one LO1 ring
 capacitor at half its size. Each candidate below was patched into a copy of the project
 and run as `signoff sim signoff/imagemixer.toml mismatch --corner tt --samples 0`
-(commit 4f93997 with the candidate applied):
+(commit 4f93997 with the candidate applied, the first stage still by gear at 5 ps, which
+reads the LO1 phase about 0.15 degree low; with the trapezoidal rule the planted fault reads
+22.59 dB, on commit 4c8cc66):
 
 .. list-table::
    :header-rows: 1
@@ -411,21 +437,20 @@ Model sweeps
 
 `make sweeps` runs the nominal parameter deck at tt with an .ac run of the load network
 across the channel, and then the model at each channel frequency and with each deliberate
-error (commit 4f93997 with the sweeps' finer grid, 19.5 s of ngspice CPU). The mixers'
-gains are held at their 10 MHz values across the channel, because at IF1 the channel spans
-only 2 % of the carrier.
+error (commit 4c8cc66, 15.9 s of ngspice CPU). The mixers' gains are held at their 10 MHz
+values across the channel, because at IF1 the channel spans only 2 % of the carrier.
 
-- Across 5 to 15 MHz the first image stays between 57.2 and 57.4 dB. The second image
-  follows the polyphase filter, with notches near 6.5, 9.75 and 15 MHz and its least value,
-  33.2 dB, at the 5 MHz edge, where the lowest pole is furthest away. The gain falls from
-  16.1 dB at 5 MHz to 14.2 dB at 15 MHz.
-- An LO1 phase error of 2 degrees takes the first image to 34.9 dB; the second image hardly
-  moves. The tt parameters already carry 0.3 degree of LO1 error, so the curve is not
-  symmetric about zero.
-- An LO2 phase error of up to 5 degrees leaves the first image within 0.1 dB and keeps the
-  second image between 64.8 and 70.1 dB. It turns the two cores on LO2 Q together, which the
+- Across 5 to 15 MHz the first image stays between 62.7 and 63.2 dB. The second image
+  follows the polyphase filter, with notches near 6.5, 9.75 and 15 MHz, at least 48.7 dB from
+  6.25 to 15 MHz, and its least value, 33.2 dB, at the 5 MHz edge, where the lowest pole is
+  furthest away. The gain falls from 16.1 dB at 5 MHz to 14.2 dB at 15 MHz.
+- An LO1 phase error of 2 degrees takes the first image to 35.0 dB, and 30 dB is reached
+  at -3.6 and +3.8 degrees; the second image hardly moves. The tt parameters already carry
+  0.14 degree of LO1 error, so the curve is not quite symmetric about zero.
+- An LO2 phase error of up to 5 degrees leaves the first image within 0.2 dB and keeps the
+  second image between 65.0 and 69.8 dB. It turns the two cores on LO2 Q together, which the
   double-quadrature sum absorbs.
-- A 2 % gain error on any one core leaves 44.3 dB on the lesser image.
+- A 2 % gain error on any one core leaves 45.2 dB on the lesser image.
 
 Extracted capacitances of the drawn blocks
 ------------------------------------------
