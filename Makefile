@@ -42,7 +42,8 @@ chain: rtl layout
 flow:
 	$(SIGNOFF) sim signoff/imagemixer.toml flow --corner tt
 
-# The chain bench's run lengths and tolerance against 800 ns runs (outside CI, about 50 CPU-minutes)
+# The chain bench's run lengths, tolerances and methods against 800 ns runs by gear at 3 ps (outside CI,
+# about 52 CPU-minutes at tt)
 CORNER ?= tt
 convergence: rtl layout
 	$(SIGNOFF) sim benches/studies.toml convergence --corner $(CORNER)

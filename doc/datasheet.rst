@@ -163,8 +163,8 @@ least value at the lower channel edge.
 
 .. image:: channel_rejection.png
 
-At tt (``make sweeps``, commit 4f93997) the first image stays between 57.2 and 57.4 dB across
-the channel. The second image has notches near 6.5, 9.75 and 15 MHz, stays above 48 dB from
+At tt (``make sweeps``, commit 4c8cc66) the first image stays between 62.7 and 63.2 dB across
+the channel. The second image has notches near 6.5, 9.75 and 15 MHz, stays above 48.7 dB from
 6.25 to 15 MHz, and falls to 33.2 dB at the 5 MHz edge. The gain falls from 16.1 dB at 5 MHz to
 14.2 dB at 15 MHz. The model holds the mixers' gains at their 10 MHz values across the channel
 and sweeps the extracted polyphase filter and IF buffer by .ac.
@@ -176,13 +176,13 @@ The model with deliberate errors added to the measured tt parameters (``make swe
 
 .. image:: error_sensitivity.png
 
-The LO1 quadrature sets the first image: 2 degrees of LO1 error leave 34.9 dB, and 30 dB is
-reached at about 3.6 degrees either way. The LO2 quadrature error turns the two cores on LO2 Q together, which
-the double-quadrature sum absorbs, so 5 degrees move the first image by less than 0.1 dB and
-leave the second image above 64 dB. A gain error of 2 % on any one core leaves 44.3 dB on the
-lesser image. Of the LO1 network's parts, the capacitors of the last ring matter most: one of
-them at half its area turns LO1 by 9 degrees, where the same slip in the first ring gives
-0.8 degree (design notes).
+The LO1 quadrature sets the first image: 2 degrees of LO1 error leave 35.0 dB, and 30 dB is
+reached at 3.6 to 3.8 degrees either way. The LO2 quadrature error turns the two cores on LO2 Q
+together, which the double-quadrature sum absorbs, so 5 degrees move the first image by less
+than 0.2 dB and leave the second image above 65 dB. A gain error of 2 % on any one core leaves
+45.2 dB on the lesser image. Of the LO1 network's parts, the capacitors of the last ring matter
+most: one of them at half its area turns LO1 by about 9 degrees, where the same slip in the
+first ring gives 0.8 degree (design notes).
 
 Mismatch
 --------

@@ -289,10 +289,9 @@ order for LVS.
 Convergence study of the chain bench
 ------------------------------------
 
-The chain bench's runs were compared at tt with 800 ns runs at 5 ps and the kit-wide
-reltol of 1e-4 (`make convergence`, extracted core, circuits and layouts of commit
-09ed122, six runs at once). The reference read window by
-window:
+The chain bench's runs were compared at tt with 800 ns runs by gear at a 3 ps cap and the
+kit-wide reltol of 1e-4 (`make convergence`, extracted core, commit 4c8cc66, six runs at
+once). The reference read window by window:
 
 .. list-table::
    :header-rows: 1
@@ -303,43 +302,49 @@ window:
      - First image
      - Second image
    * - 100 to 200 ns
-     - 14.980 dB
-     - 55.56 dB
+     - 14.992 dB
+     - 60.06 dB
      - 36.5 dB
    * - 200 to 300 ns
-     - 15.048 dB
-     - 57.45 dB
+     - 15.061 dB
+     - 61.86 dB
      - 49.6 dB
    * - 300 to 400 ns
-     - 15.061 dB
-     - 57.80 dB
+     - 15.074 dB
+     - 61.72 dB
      - 66.4 dB
    * - 400 to 500 ns
-     - 15.064 dB
-     - 57.87 dB
+     - 15.077 dB
+     - 61.64 dB
      - 73.3 dB
    * - 700 to 800 ns
-     - 15.065 dB
-     - 57.89 dB
+     - 15.078 dB
+     - 61.62 dB
      - 67.2 dB
 
-The bench runs the desired channel for 250 ns at reltol 3e-4 with a 7 ps cap and reads
-it over 150 to 250 ns, the first image for 300 ns at reltol 1e-4 with a 5 ps cap, read
-over 200 to 300 ns, and the second image like the desired channel but for 500 ns, read
-over 400 to 500 ns. It read 15.105 dB, 57.51 dB and 73.3 dB: the gain within 0.04 dB
-and the first image within 0.4 dB of the reference. The second image reads above 60 dB
-both ways at tt. Its residue passes through a null near 450 ns, where the decaying mode
-and the steady leak cancel, so the bench's 73 dB is optimistic against the 67 dB that
-the reference settles to. With the first image at reltol 3e-4 it had read 1.2 dB high
-(59.12 dB), which is why that run keeps the kit-wide tolerance. The bench took 765 s of
-ngspice CPU in this run (3347 s for all six runs), beside other work on the machine.
+The bench runs the desired channel for 250 ns by the trapezoidal rule at reltol 3e-4 with a
+10 ps cap and reads it over 150 to 250 ns, the first image for 300 ns by the trapezoidal
+rule at reltol 1e-4 with a 5 ps cap, read over 200 to 300 ns, and the second image by gear
+at reltol 3e-4 with a 10 ps cap for 500 ns, read over 400 to 500 ns. It read 15.107 dB,
+62.16 dB and 71.9 dB: the gain within 0.03 dB and the first image within 0.55 dB of the
+reference. The second image reads above 60 dB both ways at tt. Its residue passes through a
+null near 450 ns, where the decaying mode and the steady leak cancel, so the bench's 72 dB
+is optimistic against the 67 dB that the reference settles to. The bench's three runs took
+98.6, 201.5 and 317.6 s of ngspice CPU, and the whole study 3125 s.
 
-The same study at ff_hot, with every bench run still at a 5 ps cap, read the second
-image at 50.54 dB against 50.81 dB in the reference's last window, the first image at
+An earlier study with a reference by gear at 5 ps (commit 09ed122) read the first image at
+57.89 dB in its last window, as gear at 5 ps misread it in the bench too (see the first
+image misread by gear at 5 ps, above). With the first image at reltol 3e-4 it had read
+1.2 dB high, which is why that run keeps the kit-wide tolerance.
+
+The earlier study at ff_hot, with its reference and every bench run by gear at 5 ps, read
+the second image at 50.54 dB against 50.81 dB in the reference's last window, the first image at
 58.56 against 58.65 dB and the gain at 13.736 against 13.709 dB, so the second image is
 settled from 400 ns where it is low enough to matter. With the desired and second-image
 runs at the 7 ps cap, the CI run on commit 665c407 read 13.729 dB, 58.56 dB and 50.54 dB
-at ff_hot, within 0.3 dB of the same reference.
+at ff_hot, within 0.3 dB of the same reference. Its first-image figures share gear's error
+at 5 ps: the trapezoidal run reads 64.20 dB at ff_hot, and gear at 3 ps 63.54 dB over the
+bench's 300 ns.
 
 Sequencer through the stock flow
 --------------------------------

@@ -143,8 +143,9 @@ case yet, the row says so and the item is on the pending list.
      - serious
      - Chain runs of 250, 300 and 500 ns (desired, first image, second
        image) read from 150, 200 and 400 ns. The desired and second-image runs
-       take reltol 3e-4 and a 7 ps cap, the first-image run the kit-wide 1e-4
-       and a 5 ps cap, since its 0.13 % residue moved by 1.2 dB at 3e-4. The
+       take reltol 3e-4 and a 10 ps cap, the first-image run the kit-wide 1e-4
+       and a 5 ps cap, since its 0.13 % residue moved by 1.2 dB at 3e-4, under
+       the trapezoidal rule, since gear at 5 ps misread it by up to 5 dB. The
        KLU solver takes a further factor of 1.5
      - convergence study (make convergence, design notes); README CPU table
        from the CI run

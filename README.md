@@ -95,7 +95,7 @@ estimated from the 8-core run and has not been run on 2 cores.
 | `make pictures` | The layout pictures in doc/ |
 | `make capacitances` | The extracted net capacitances of the drawn blocks, by phase |
 | `make crossings` | Every block's short bench at the crossings of process, passives, supply and temperature (about 9 CPU-minutes) |
-| `make convergence` | The chain bench against 800 ns runs at 5 ps (about 60 CPU-minutes; `CORNER=ff_hot` for another corner) |
+| `make convergence` | The chain bench against 800 ns runs by gear at 3 ps (about 52 CPU-minutes at tt; `CORNER=ff_hot` for another corner) |
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
 Icarus Verilog, Yosys, KLayout, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a
