@@ -32,7 +32,8 @@ Block diagram
      - Content
      - View in sign-off
    * - lo1_quadrature, lo2_quadrature
-     - AC-coupled input, two RC-CR rings (rsil, cap_cmim), a limiting pair and emitter followers for each phase
+     - AC-coupled input, two RC-CR rings (rsil, cap_cmim), a limiting pair and emitter
+       followers for each phase
      - schematic
    * - first_mixer
      - two emitter-degenerated Gilbert cells, one for each LO1 phase
@@ -139,7 +140,49 @@ The stack row is held at 3.6 V and 125 C at every process corner, and the mismat
 Electrical characteristics
 --------------------------
 
-SOURCE_TABLE
+Every figure below comes from a bench of the sign-off configuration (signoff/imagemixer.toml),
+run by ``make test`` in CI:
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - View
+   * - chain
+     - the whole chip with both LOs through their quadrature networks: the desired channel
+       (250 ns), the first image (300 ns) and the second image (500 ns), each tone's 10 MHz
+       amplitude at the IF load by a whole-period DFT
+     - extracted
+   * - stack
+     - 20 ns with both LOs running at 3.6 V and 125 C, the largest Vce of any HBT in a Gilbert
+       stack
+     - extracted
+   * - supply
+     - 20 ns at 3.3 V, the mean vcc current with both LOs running and test mode off
+     - extracted
+   * - iip3
+     - two -30 dBm tones at 5.900 and 5.905 GHz, IM3 at the IF load
+     - extracted
+   * - testpin
+     - test mode through the sequencer (d_cosim), the tester's readout against the I and Q
+       path outputs, balanced and with a skewed Q path
+     - extracted
+   * - mismatch
+     - one deck of the signal path per sample (block transients and an .ac run), then the chip
+       model; 40 samples with fixed seeds at 2.7 V and -40 C, and the nominal deck at each corner
+     - model on extracted-core parameters
+   * - model
+     - the mismatch deck and the chain's desired and first-image runs at tt
+     - model and extracted
+   * - logic
+     - the sequencer testbench around the chip model, and the reset test on the RTL and the
+       flow's gate netlist, in Icarus
+     - logic
+   * - flow
+     - the sequencer through the kit's stock OpenROAD flow, timed at its slow and fast corners
+     - logic
+
 
 Each figure is marked with its view. "Extracted" means the whole chain in ngspice with the
 second mixer and the polyphase filter from their extracted layouts and the other blocks from
@@ -147,11 +190,158 @@ their schematics, with estimated wire loads and junction areas. "Model" means th
 with its parameters from block runs of the same netlists at the same corner. "Logic" means
 Icarus and OpenROAD.
 
-ELECTRICAL_TABLE
+.. list-table:: Electrical characteristics (CI run on commit db08ceb)
+   :header-rows: 1
 
-The second image at tt reads higher in the chain bench's window than it settles to. An 800 ns
-run gives 67 dB (design notes, convergence study), so the tt column gives the worst-case
-corners their weight and the typical figure its settled value.
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - View
+   * - Conversion gain, RF pins to IF load
+     - all corners
+     - 13.73
+     - 15.11
+     - 15.59
+     - dB
+     - at least 8
+     - extracted
+   * - First-image (4.9 GHz) rejection
+     - all corners
+     - 61.73
+     - 62.16
+     - 64.20
+     - dB
+     - at least 30
+     - extracted
+   * - Second-image (5.88 GHz) rejection
+     - all corners
+     - 50.33
+     - 71.88
+     - 71.88
+     - dB
+     - at least 30
+     - extracted
+   * - Lesser of the two image rejections
+     - tt
+     -
+     - 62.16
+     -
+     - dB
+     - at least 30
+     - extracted
+   * - Largest npn13G2 Vce in a Gilbert stack
+     - 3.6 V, 125 C, each process
+     - 0.824
+     - 0.923
+     - 1.033
+     - V
+     - at most 1.5
+     - extracted
+   * - Supply current, LOs running, test mode off
+     - tt, 3.3 V
+     -
+     - 22.51
+     -
+     - mA
+     - at most 30
+     - extracted
+   * - Input IP3, two tones near 5.9 GHz (stretch)
+     - tt
+     -
+     - -7.17
+     -
+     - dBm
+     - at least -10
+     - extracted
+   * - Test-pin gain split minus direct measurement
+     - tt, worse of balanced and skewed
+     -
+     - 0.0026
+     -
+     - dB
+     - at most 0.2
+     - extracted
+   * - Test-pin phase split minus direct measurement
+     - tt, worse of balanced and skewed
+     -
+     - 0.096
+     -
+     - degree
+     - at most 1
+     - extracted
+   * - Mismatch samples with both rejections at 28 dB or more
+     - tt process, 2.7 V, -40 C
+     -
+     - 40 of 40
+     -
+     -
+     - at least 38 of 40
+     - model on extracted-core parameters
+   * - Model first-image rejection without mismatch
+     - all corners
+     - 62.73
+     - 62.73
+     - 65.00
+     - dB
+     - at least 30
+     - model
+   * - Model second-image rejection without mismatch
+     - all corners
+     - 49.44
+     - 67.08
+     - 67.08
+     - dB
+     - at least 30
+     - model
+   * - Model first-image rejection minus transistor value
+     - tt
+     -
+     - 0.57
+     -
+     - dB
+     - at most 2
+     - model and extracted
+   * - Sequencer bench errors; outputs unknown after reset
+     - RTL; RTL and gate netlist
+     -
+     - 0; 0
+     -
+     -
+     - 0
+     - logic
+   * - Routing and DRC violations after the stock flow
+     -
+     -
+     - 0
+     -
+     -
+     - 0
+     - logic
+   * - Setup and hold slack, 50 MHz tclk, 5 % derate
+     - worse of slow and fast Liberty
+     -
+     - 14.02; 0.145
+     -
+     - ns
+     - at least 0
+     - logic
+
+Min and max are the least and greatest over ss_cold, tt and ff_hot, and typ is tt. All of them
+come from the CI run on commit db08ceb (``.ci/run`` in a fresh clone, 22 December 2026), whose
+verdict on every configuration was SIGNOFF PASS. Both image rejections are least at ss_cold
+and the gain at ff_hot. The second image at the two extreme corners follows the polyphase
+filter, whose own sequence rejection at 10 MHz falls from 76.1 dB at tt to 49.7 dB at ff_hot in
+its block configuration (signoff/polyphase.toml, same run) as its poles move with the passives.
+
+.. image:: corners.png
+
+The second image at tt reads 71.9 dB in the chain bench's window and settles to 67.2 dB in
+an 800 ns run (design notes, convergence study, ``make convergence`` on commit 4c8cc66). At
+ss_cold and ff_hot, where it is low enough to matter, it has settled by the bench's window.
 
 Rejection across the channel
 ----------------------------
@@ -172,7 +362,8 @@ and sweeps the extracted polyphase filter and IF buffer by .ac.
 Sensitivity to quadrature and gain errors
 -----------------------------------------
 
-The model with deliberate errors added to the measured tt parameters (``make sweeps``):
+The model with deliberate errors added to the measured tt parameters (``make sweeps``, commit
+4c8cc66):
 
 .. image:: error_sensitivity.png
 
@@ -189,7 +380,15 @@ Mismatch
 
 .. image:: mismatch.png
 
-MISMATCH_TEXT
+The mismatch bench draws 40 samples with fixed seeds at the typical process, 2.7 V and -40 C,
+simulates the signal path once a sample (benches/mismatch.sp, second mixer and polyphase filter
+from their extracted layouts) and takes both rejections from the chip model. In the CI run on
+commit db08ceb all 40 samples reached 28 dB on both images (the row asks for 38). The first
+image ranged from 32.8 to 56.1 dB (median 42.0 dB) and the second from 35.8 to 68.5 dB (median
+50.7 dB). The LO1 I/Q phase ranged from 88.94 to 90.75 degrees (standard deviation 0.52
+degree), and the gain from 15.29 to 15.93 dB. In the least sample on the first image (32.8 dB)
+the two first-stage paths differ by 0.38 dB in gain, which alone leaves about 33 dB, and lie
+90.27 degrees apart.
 
 Test mode
 ---------
@@ -255,10 +454,74 @@ of the second stage driven in quadrature on both sidebands, and an .ac run of th
 The mismatch bench runs it once a sample; the model bench runs it at tt beside the chain's
 desired and first-image transients and compares the two first-image rejections.
 
-MODEL_TEXT
+In the CI run on commit db08ceb the model bench read the first image at 62.73 dB from the model
+and 62.16 dB from the chain at tt, 0.57 dB apart against the 2 dB that the agreement row allows,
+and the gain at 14.90 against 15.11 dB; its three decks took 319 s of ngspice CPU. The same
+run's nominal mismatch decks and chain runs at the other corners compare as follows (the
+agreement row is held at tt only):
+
+.. list-table:: Model without mismatch against the chain (CI run on commit db08ceb)
+   :header-rows: 1
+
+   * - Corner
+     - First image, model
+     - First image, chain
+     - Second image, model
+     - Second image, chain
+   * - ss_cold
+     - 64.94 dB
+     - 61.73 dB
+     - 49.44 dB
+     - 50.33 dB
+   * - tt
+     - 62.73 dB
+     - 62.16 dB
+     - 67.08 dB
+     - 71.88 dB (67.2 dB settled)
+   * - ff_hot
+     - 65.00 dB
+     - 64.20 dB
+     - 50.90 dB
+     - 50.55 dB
+
+At ss_cold the model reads the first image 3.2 dB above the chain. Both figures are residues
+under 0.1 % of the desired tone, and the difference has not been traced (design notes).
+
+Layout
+------
+
+The second mixer's four cores and the polyphase filter are drawn by klayout.db scripts
+(layout/second_mixer.py, layout/polyphase.py) with the kit's PCells; the pictures come from
+``make pictures``. In the CI run on commit db08ceb both passed the kit's DRC and matched their
+schematics in LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Matching drawn
+   * - second_mixer
+     - 68,083 um2
+     - four mirrored quadrants, the IF1 I cores and the IF1 Q cores each on a diagonal, so a
+       linear gradient cancels in pattern D; each load capacitor in two halves, so every if2
+       net takes one edge line; the I and Q IF1 pairs cross at the centre under a grounded
+       shield
+   * - polyphase
+     - 106,860 um2
+     - a grounded fence beside every MIM and grounded Metal2 columns between node families;
+       every stub crosses the whole channel, so each phase crosses the same tracks; bottom
+       plates on the stage inputs
+
+.. image:: second_mixer_layout.png
+
+.. image:: polyphase_layout.png
 
 Sign-off
 --------
 
 ``make test`` runs the unit tests and then ``signoff run`` on each configuration in signoff/.
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF_TEXT
+Only a run whose last line is SIGNOFF PASS is signed off. In the CI run on commit db08ceb all
+three configurations (the chip, and the drawn second mixer and polyphase filter on their own,
+with DRC, LVS and extraction) ended in SIGNOFF PASS, with all three planted faults of the chip
+caught and signoff/pending empty.

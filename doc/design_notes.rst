@@ -215,6 +215,11 @@ showed it:
 - A higher integration order (maxord 3) left the step count unchanged. Reading the second
   image before 400 ns or IIP3 before 200 ns moved them by 1 to 3 dB (from the CI run's own
   waveforms), so the run lengths stay.
+- With the first-image runs by the trapezoidal rule (see the first image misread by gear at
+  5 ps) the CI run on commit db08ceb took 86.7 CPU-minutes and 14.4 minutes of wall time,
+  against 121.7 CPU-minutes on commit 002469e. The chain at tt took 624 s against 864 s and a
+  mismatch sample 22 s against 35 s, but part of that is less contention: the testpin bench,
+  unchanged, took 1104 s against 1373 s.
 
 First image misread by gear at 5 ps
 -----------------------------------
@@ -385,15 +390,20 @@ Model against the chain
 -----------------------
 
 Without mismatch (`signoff sim signoff/imagemixer.toml mismatch --samples 0`, extracted
-core) the chip model reads the first image at 57.26 dB at tt against 57.89 dB in the
-chain's 800 ns reference, and the second image at 50.90 dB at ff_hot against 50.81 dB.
-Both lie within the 2 dB that the model's agreement row allows.
+core, commit 4f93997, both first stages still by gear at 5 ps) the chip model read the first
+image at 57.26 dB at tt against 57.89 dB in the chain's 800 ns reference of that time, and the
+second image at 50.90 dB at ff_hot against 50.81 dB.
 
-The model bench now makes that comparison itself at tt, with the chain bench's own desired
-and first-image runs beside the parameter deck (`signoff sim signoff/imagemixer.toml model
---corner tt`, at commit 4f93997). It read the first image at 57.26 dB from the model and
-57.51 dB from the chain, 0.25 dB apart, and the gain at 14.88 against 15.11 dB. Its three
-decks took 452 s of ngspice CPU, 284 s of it in the first-image run.
+The model bench makes that comparison itself at tt, with the chain bench's own desired and
+first-image runs beside the parameter deck. In the CI run on commit db08ceb, with the
+first-image runs by the trapezoidal rule, it read the first image at 62.73 dB from the model
+and 62.16 dB from the chain, 0.57 dB apart, and the gain at 14.90 against 15.11 dB, in 319 s
+of ngspice CPU. The same run's nominal decks and chain runs agree within 0.9 dB on the
+first image at ff_hot (65.00 against 64.20 dB) and on the second image at both extreme
+corners, but at ss_cold the model reads the first image at 64.94 dB against the chain's
+61.73 dB (gear at 2 ps and 3 ps read 64.34 and 61.52 dB, so neither is a step artefact). The
+agreement row holds at tt only, and the 3.2 dB at ss_cold has not been traced; both figures
+are residues under 0.1 % of the desired tone.
 
 Where a block slip moves the model
 ----------------------------------

@@ -23,33 +23,36 @@ test_en, tclk --> sequencer (SystemVerilog, d_cosim in the benches) ---------+
 
 ## Results
 
-The figures come from the CI run of 22 December 2026 on commit 665c407 (`.ci/run` in a fresh clone,
-8 cores), whose verdict on the chip was SIGNOFF OPEN: every row that is built is met, and what
-fails is on the pending list. "Extracted core" means that second_mixer and polyphase are
-simulated from their extracted layouts and the other blocks from their schematics with estimated
-wire loads and junction areas.
+The figures come from the CI run of 22 December 2026 on commit db08ceb (`.ci/run` in a fresh
+clone, 8 cores), whose verdict on every configuration was SIGNOFF PASS, with signoff/pending
+empty and all three planted faults of the chip caught. "Extracted core" means that
+second_mixer and polyphase are simulated from their extracted layouts and the other blocks from
+their schematics with estimated wire loads and junction areas. doc/datasheet.rst gives every
+corner, the model's figures and the curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lesser of the two image rejections, typical | at least 30 dB | 57.5 dB | tt | met, extracted core |
-| First-image (4.9 GHz) rejection | at least 30 dB | 57.5 dB | tt (64.5 dB at ss_cold, 58.6 dB at ff_hot) | met, extracted core |
-| Second-image (5.88 GHz) rejection | at least 30 dB | 50.3 dB | ss_cold (50.5 dB at ff_hot, 73.3 dB at tt) | met, extracted core |
-| Voltage conversion gain, RF pins to IF load | at least 8 dB | 13.7 dB | ff_hot (15.1 dB at tt, 15.5 dB at ss_cold) | met, extracted core |
+| Lesser of the two image rejections, typical | at least 30 dB | 62.2 dB | tt | met, extracted core |
+| First-image (4.9 GHz) rejection | at least 30 dB | 61.7 dB | ss_cold (62.2 dB at tt, 64.2 dB at ff_hot) | met, extracted core |
+| Second-image (5.88 GHz) rejection | at least 30 dB | 50.3 dB | ss_cold (50.6 dB at ff_hot, 71.9 dB at tt) | met, extracted core |
+| Voltage conversion gain, RF pins to IF load | at least 8 dB | 13.7 dB | ff_hot (15.1 dB at tt, 15.6 dB at ss_cold) | met, extracted core |
 | Largest npn13G2 Vce in a Gilbert stack | at most 1.5 V | 1.03 V | ss_cold at 3.6 V, 125 C | met, extracted core |
-| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 32.9 and 35.8 dB) | met, model on extracted-core gains |
+| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 32.8 and 35.8 dB) | met, model on extracted-core parameters |
 | Test-pin gain split against direct measurement | at most 0.2 dB | 0.003 dB | tt, worse of balanced and skewed | met, extracted core |
 | Test-pin phase split against direct measurement | at most 1 degree | 0.10 degree | tt, worse of balanced and skewed | met, extracted core |
 | Supply current at 3.3 V | at most 30 mA | 22.5 mA | tt | met, extracted core |
 | Input IP3 (stretch) | at least -10 dBm | -7.2 dBm | tt | met, extracted core |
-| Model first-image rejection against transistors | within 2 dB | 0.25 dB | tt (CI run on commit 002469e) | met, model and extracted core |
-| Sequencer bench errors, reset unknowns, flow violations | 0 each | 0, 0, 0 | CI run on commit 002469e | met, logic |
-| Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 14.02 ns and 0.145 ns | CI run on commit 002469e | met, logic |
+| Model first-image rejection against transistors | within 2 dB | 0.57 dB | tt (62.73 dB model, 62.16 dB chain) | met, model and extracted core |
+| Model first-image rejection without mismatch (own row) | at least 30 dB | 62.7 dB | tt (64.9 dB at ss_cold, 65.0 dB at ff_hot) | met, model |
+| Model second-image rejection without mismatch (own row) | at least 30 dB | 49.4 dB | ss_cold (50.9 dB at ff_hot, 67.1 dB at tt) | met, model |
+| Sequencer bench errors, reset unknowns, flow violations | 0 each | 0, 0, 0 | RTL, gate netlist, stock flow | met, logic |
+| Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 14.02 ns and 0.145 ns | 50 MHz tclk | met, logic |
 
-The second image at tt reads 73 dB over the bench's window and settles to 67 dB in an 800 ns
-run; the design notes keep that convergence study. The skewed test-pin case loads if2q with a
-kit resistor and capacitor, a true split of 0.92 dB and 86.9 degrees. The model's agreement
-with the transistors (57.3 against 57.9 dB at tt without mismatch) is recorded in the design
-notes. The first-image figures are taken with gear at a 5 ps cap, which a 3 ps run shows to be off by up to 5 dB (61.9, 61.5 and 63.5 dB at tt, ss_cold and ff_hot at 3 ps); the correction is open on issue 7.
+The second image at tt reads 72 dB over the bench's window and settles to 67 dB in an 800 ns
+run; the design notes keep that convergence study, against a reference by gear at 3 ps. The
+first-image runs take the trapezoidal rule, since gear at a 5 ps cap misread them by up to
+5 dB (design notes). The skewed test-pin case loads if2q with a kit resistor and capacitor, a
+true split of 0.92 dB and 86.9 degrees.
 
 The drawn blocks have configurations of their own, which both end in SIGNOFF PASS:
 
@@ -67,21 +70,24 @@ One ngspice thread per run. The command benches report the CPU time of their ngs
 and the deck benches ngspice's analysis time, both taken in the CI run above while the rest of
 it ran beside them.
 
-| Bench | Runs | ngspice CPU |
+| Bench | Runs | CPU |
 |---|---|---|
-| chain | 3 transients at once (250, 300 and 500 ns) at each of 3 corners | 14.2 min at tt, 24.1 min at ss_cold, 12.9 min at ff_hot |
-| testpin | 2 transients of 980 ns (balanced and skewed), at once | 20.2 min |
-| mismatch | 40 samples of one deck (15 ns and 130 ns of transient, two .ac) | 35 s a sample, 23.2 min in all |
-| iip3 | 1 transient of 400 ns | 4.1 min |
-| stack | 20 ns at 3 corners | 35 to 42 s each |
-| supply | 20 ns | 28 s |
-| fault narrow_reference | the supply bench on the faulted copy | 36 s for the check |
-| second_mixer | core balance at 3 corners, DRC, LVS, extraction and the layout fault | 15 s a corner, 30 s for the check |
-| polyphase | sequence rejection by .ac at 3 corners, DRC, LVS, extraction and the layout fault | 17 s for the check |
+| chain | 3 transients (250, 300 and 500 ns) at each of 3 corners, one at a time (two at ss_cold) | 10.4 min at tt, 17.9 min at ss_cold, 10.3 min at ff_hot |
+| testpin | 2 transients of 980 ns (balanced and skewed), at once | 18.4 min |
+| mismatch | 40 samples of one deck (15 ns and 130 ns of transient, two .ac), and the nominal deck at 3 corners | 22 s a sample, 14.7 min in all; 15 to 21 s a corner |
+| model | the mismatch deck and the chain's desired and first-image runs at tt | 5.3 min |
+| iip3 | 1 transient of 400 ns | 3.7 min |
+| stack | 20 ns at 3 corners | 16 to 17 s each |
+| supply | 20 ns | 21 s |
+| flow | the sequencer through the stock OpenROAD flow | 53 s of CPU (no ngspice) |
+| logic | Icarus on the RTL and the flow's gate netlist | about 6 s (`signoff sim ... logic` alone, outside CI; no ngspice) |
+| faults | the supply, logic and mismatch benches on three faulted copies | 33 s for the check |
+| second_mixer | core balance at 3 corners, DRC, LVS, extraction and the layout fault | 15 s for the rows |
+| polyphase | sequence rejection by .ac at 3 corners, DRC, LVS, extraction and the layout fault | 3 s for the rows |
 
-The whole run took 103 CPU-minutes (as .ci/run reports them, every process it waited for) and
-19.6 minutes of wall time on 8 cores. The testpin bench is the longest single job, about 11
-minutes of wall time once it starts. On 2 cores the same work needs at least 52 minutes of
+The whole run took 86.7 CPU-minutes (as .ci/run reports them, every process it waited for) and
+14.4 minutes of wall time on 8 cores. The testpin bench is the longest single job, about 9
+minutes of wall time once it starts. On 2 cores the same work needs at least 44 minutes of
 wall time, plus whatever the scheduling of the jobs adds, inside CI's 120 minutes. This was
 estimated from the 8-core run and has not been run on 2 cores.
 
@@ -96,10 +102,14 @@ estimated from the 8-core run and has not been run on 2 cores.
 | `make capacitances` | The extracted net capacitances of the drawn blocks, by phase |
 | `make crossings` | Every block's short bench at the crossings of process, passives, supply and temperature (about 9 CPU-minutes) |
 | `make convergence` | The chain bench against 800 ns runs by gear at 3 ps (about 52 CPU-minutes at tt; `CORNER=ff_hot` for another corner) |
+| `make flow` | The sequencer through the stock OpenROAD flow (about one CPU-minute) |
+| `make model-arguments` | The chip model's tt parameters for the sequencer testbench (benches/sequencer_model.args) |
+| `make sweeps` | The chip model across the channel and against LO quadrature and core gain errors, at tt |
+| `make plots` | The datasheet curves in doc/, from the sweeps and a whole sign-off run (`SIGNOFF_RUN=...`) |
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
-Icarus Verilog, Yosys, KLayout, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a
-run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
+Icarus Verilog, Yosys, OpenROAD with its flow scripts, KLayout, Magic, Netgen and the IHP SG13G2
+PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
 on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
@@ -111,7 +121,8 @@ on the pending list, signoff/pending, which CI prints.
 | tools/ | Measurement code: whole-period DFT, rejection, test-pin readout, and the scripts that run the benches |
 | rtl/ | The test sequencer and its d_cosim wrapper |
 | model/ | The chip model, a phasor model with real variables |
+| flow/ | The sequencer's configuration and scripts for the stock OpenROAD flow |
 | signoff/ | The sign-off configurations (the chip, and each drawn block on its own), the locked limits and the pending list |
 | layout/ | One klayout.db script a drawn block, writing build/layout/CELL.gds |
 | tests/ | Unit tests, and the planted faults in tests/faults/ |
-| doc/ | Design review table, design notes and the layout pictures |
+| doc/ | Datasheet, design review table, design notes, the datasheet curves and the layout pictures |
