@@ -332,7 +332,9 @@ Icarus and OpenROAD.
 
 Min and max are the least and greatest over ss_cold, tt and ff_hot, and typ is tt. All of them
 come from the CI run on commit db08ceb (``.ci/run`` in a fresh clone, 22 December 2026), whose
-verdict on every configuration was SIGNOFF PASS. Both image rejections are least at ss_cold
+verdict on every configuration was SIGNOFF PASS. At ss_cold the first image settles to about
+61 dB in a 500 ns run, 0.8 dB under the bench's reading (design notes, model against the
+chain). Both image rejections are least at ss_cold
 and the gain at ff_hot. The second image at the two extreme corners follows the polyphase
 filter, whose own sequence rejection at 10 MHz falls from 76.1 dB at tt to 49.7 dB at ff_hot in
 its block configuration (signoff/polyphase.toml, same run) as its poles move with the passives.
@@ -485,7 +487,9 @@ agreement row is held at tt only):
      - 50.55 dB
 
 At ss_cold the model reads the first image 3.2 dB above the chain. Both figures are residues
-under 0.1 % of the desired tone, and the difference has not been traced (design notes).
+under 0.1 % of the desired tone. The first stage was ruled out, and the image tone's IF1
+frequency in the parameter deck accounts for 0.8 dB; the rest has not been traced (design
+notes).
 
 Layout
 ------

@@ -402,8 +402,27 @@ of ngspice CPU. The same run's nominal decks and chain runs agree within 0.9 dB 
 first image at ff_hot (65.00 against 64.20 dB) and on the second image at both extreme
 corners, but at ss_cold the model reads the first image at 64.94 dB against the chain's
 61.73 dB (gear at 2 ps and 3 ps read 64.34 and 61.52 dB, so neither is a step artefact). The
-agreement row holds at tt only, and the 3.2 dB at ss_cold has not been traced; both figures
-are residues under 0.1 % of the desired tone.
+agreement row holds at tt only; both figures are residues under 0.1 % of the desired tone.
+
+What was run on the 3.2 dB at ss_cold (experiment copies of commit 2aea5fd, outside CI):
+
+- The chain's first stage is not the cause. A first-image chain run at ss_cold that also
+  saved the IF1 and LO1 nets read the image's Q-to-I ratio at IF1 as -0.0053 dB and -89.901
+  degrees and LO1 at 89.905 degrees; the mismatch deck with its image tone moved to 4.9 GHz
+  read -0.0050 dB, -89.902 degrees and 89.906 degrees.
+- The model takes the first stage's image gains at 600 MHz IF1 (a 4.8 GHz tone, so that one
+  run holds the desired channel too), where the chain's image arrives at 500 MHz. With the
+  gains at 500 MHz put in, the model reads 64.18 dB at ss_cold (0.76 dB less) and 61.48 dB at
+  tt (1.25 dB less, 0.14 dB from the 800 ns reference's 61.62 dB). The deck keeps the one run:
+  a second first-stage run would cost every sample about 8 s.
+- The chain's own reading at ss_cold is about 0.8 dB high. A 500 ns first-image run read
+  61.65, 59.92, 61.15, 60.53 and 60.89 dB over 100 ns windows from 200, 250, 300, 350 and
+  400 ns (against the desired run's matching windows), where the bench reads 61.73 dB from
+  200 to 300 ns; the desired gain itself rings by 0.07 dB over the same windows. The
+  convergence study, at tt, allows 1 dB on this figure.
+
+That leaves about 2.5 dB at ss_cold in the second stage or the load network, which has not
+been traced.
 
 Where a block slip moves the model
 ----------------------------------
