@@ -5,19 +5,20 @@ Mismatch bench body: the whole signal path once per sample, for the chip model
 * they load if2i_p and if2q_p alike with their base capacitance.
 
 .param vdig=1.2 rf_emf=4.47m lo_emf=0.447 drive=12u
-.param rf_on=1 lo1_on=1 lo2_on=0 drive_on=0 inject_i=0 inject_q=0
+.param rf_on=1 image_on=0 lo1_on=1 lo2_on=0 drive_on=0 inject_i=0 inject_q=0
 
 vcc vcc 0 {vdd}
 iref 0 iref 100u
 xbias 0 iref vbn bias
 
-* RF: the desired channel at 5.9 GHz and a first-image tone at 4.8 GHz share the
-* run. The image tone comes out at 600 MHz, so both IF1 tones and every mix of the
-* two with LO1 repeat in 10 ns.
+* RF: the desired channel at 5.9 GHz, and then the first image at 4.9 GHz in a run
+* of its own. Both come out at 500 MHz, the image in the opposite sequence, so one
+* run can't tell them apart; an image tone at 4.8 GHz beside the desired one read
+* the first stage at 600 MHz and put the model's first image 1.3 dB high at tt.
 vrfp rf_a_p 0 sin(0 {rf_emf*rf_on} 5.9g)
 vrfn rf_a_n 0 sin(0 {-rf_emf*rf_on} 5.9g)
-vimp rf_src_p rf_a_p sin(0 {rf_emf*rf_on} 4.8g)
-vimn rf_src_n rf_a_n sin(0 {-rf_emf*rf_on} 4.8g)
+vimp rf_src_p rf_a_p sin(0 {rf_emf*image_on} 4.9g)
+vimn rf_src_n rf_a_n sin(0 {-rf_emf*image_on} 4.9g)
 rrfp rf_src_p rf_p 50
 rrfn rf_src_n rf_n 50
 
@@ -71,6 +72,16 @@ tran 5p 15n
 wrdata first_stage.txt v(rf_p,rf_n) v(if1i_p,if1i_n) v(if1q_p,if1q_n) v(xmix1.qi_p,xmix1.qi_n) v(xmix1.qq_p,xmix1.qq_n)
 rusage time
 
+* First stage again with the first image alone (reset brings back the header's gear)
+alterparam rf_on=0
+alterparam image_on=1
+reset
+option method=trap
+save v(rf_p) v(rf_n) v(if1i_p) v(if1i_n) v(if1q_p) v(if1q_n)
+tran 5p 15n
+wrdata first_image.txt v(rf_p,rf_n) v(if1i_p,if1i_n) v(if1q_p,if1q_n)
+rusage time
+
 * Second stage, RF and LO1 at rest: 30 ns to settle, 100 ns window. Each core's
 * differential output current is taken as the current that it pushes into its
 * own out_p, the sign of the unit currents of the .ac runs below. The quads are
@@ -79,7 +90,7 @@ rusage time
 * A looser reltol than the first stage's, which must hold the LO1 phases to
 * 0.05 degree, leaves the core gains within 0.05 %. Gear again: the trapezoidal
 * rule moved the first image by 2 dB through this stage.
-alterparam rf_on=0
+alterparam image_on=0
 alterparam lo1_on=0
 alterparam lo2_on=1
 alterparam drive_on=1

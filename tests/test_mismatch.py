@@ -32,12 +32,16 @@ def stage_files(folder, upper, lower):
     """
     time = np.arange(0, 15e-9 + 1e-13, 1e-12)
     desired, image = 4e-3 * cmath.exp(0.3j), 4e-3 * cmath.exp(-1.1j)
-    # RF pins carry both tones; the image comes out of the first stage conjugated
-    rf = tone(time, desired, 5.9e9) + tone(time, image, 4.8e9)
-    if1i = tone(time, 2j * desired, 500e6) + tone(time, 1.9 * image.conjugate(), 600e6)
-    if1q = tone(time, -2 * desired, 500e6) + tone(time, -1.9j * image.conjugate(), 600e6)
+    # One run for each RF tone; the image comes out of the first stage conjugated, at the same 500 MHz
+    rf = tone(time, desired, 5.9e9)
+    if1i = tone(time, 2j * desired, 500e6)
+    if1q = tone(time, -2 * desired, 500e6)
     write(folder / "first_stage.txt", [(time, rf), (time, if1i), (time, if1q), (time, tone(time, 0.3, 5.4e9)),
                                        (time, tone(time, -0.3j, 5.4e9))])
+    rf = tone(time, image, 4.9e9)
+    if1i = tone(time, 1.9 * image.conjugate(), 500e6) + tone(time, 1e-4, 10.3e9)
+    if1q = tone(time, -1.9j * image.conjugate(), 500e6)
+    write(folder / "first_image.txt", [(time, rf), (time, if1i), (time, if1q)])
 
     time = np.arange(0, 130e-9 + 1e-12, 10e-12)
     drive = {"i": (5e-3, 4e-3), "q": (5e-3j, 4e-3j)}
@@ -74,6 +78,13 @@ def test_parameters_known_answer(tmp_path):
     assert values["t_i"] == complex(1500, -200) and values["t_q"] == complex(30, 1200)
     assert values["z_ii"] == complex(700, 10) and values["z_qi"] == complex(-3, 4)
     assert values["z_iq"] == complex(2, 5) and values["z_qq"] == complex(690, -8)
+
+
+def test_missing_image_run_fails(tmp_path):
+    stage_files(tmp_path, {core: 0.02 for core in ("ii", "qq", "iq", "qi")}, {core: 0.02 for core in ("ii", "qq", "iq", "qi")})
+    (tmp_path / "first_image.txt").unlink()
+    with pytest.raises(MeasureError):
+        mismatch.parameters(tmp_path, AC_TEXT)
 
 
 def test_missing_ac_result_fails():

@@ -12,7 +12,8 @@ from measure import MeasureError  # noqa: E402
 
 FIRST_WINDOW = (5e-9, 15e-9)
 SECOND_WINDOW = (30e-9, 130e-9)
-FIRST_TONES = [5.4e9, 5.9e9, 4.8e9, 500e6, 600e6, 11.3e9]
+FIRST_TONES = [5.4e9, 5.9e9, 500e6, 11.3e9]
+IMAGE_TONES = [5.4e9, 4.9e9, 500e6, 10.3e9]
 SECOND_TONES = [490e6, 500e6, 470e6, 10e6, 20e6, 990e6, 960e6]
 PASS_DB = 28
 # A core whose out_p is wired to the other side of its load enters with the opposite sign
@@ -49,13 +50,14 @@ def parameters(folder, text):
         return measure.phasor(*data[name], frequency, *window, tones=tones)
 
     first = measure.read_wrdata(Path(folder) / "first_stage.txt", ["rf", "if1i", "if1q", "lo1i", "lo1q"])
+    second = measure.read_wrdata(Path(folder) / "first_image.txt", ["rf", "if1i", "if1q"])
     desired = tone(first, "rf", 5.9e9, FIRST_WINDOW, FIRST_TONES)
-    image = tone(first, "rf", 4.8e9, FIRST_WINDOW, FIRST_TONES).conjugate()
+    image = tone(second, "rf", 4.9e9, FIRST_WINDOW, IMAGE_TONES).conjugate()
     values = {"lo1_i": tone(first, "lo1i", 5.4e9, FIRST_WINDOW, FIRST_TONES),
               "lo1_q": tone(first, "lo1q", 5.4e9, FIRST_WINDOW, FIRST_TONES)}
     for path in ("i", "q"):
         values[f"h_{path}"] = tone(first, f"if1{path}", 500e6, FIRST_WINDOW, FIRST_TONES) / desired
-        values[f"g_{path}"] = tone(first, f"if1{path}", 600e6, FIRST_WINDOW, FIRST_TONES) / image
+        values[f"g_{path}"] = tone(second, f"if1{path}", 500e6, FIRST_WINDOW, IMAGE_TONES) / image
 
     ac = ac_results(text)
     data = measure.read_wrdata(Path(folder) / "second_stage.txt", ["x_i", "x_q", "j_ii", "j_qq", "j_iq", "j_qi", "lo2i", "lo2q"])
