@@ -190,7 +190,7 @@ their schematics, with estimated wire loads and junction areas. "Model" means th
 with its parameters from block runs of the same netlists at the same corner. "Logic" means
 Icarus and OpenROAD.
 
-.. list-table:: Electrical characteristics (CI run on commit db08ceb)
+.. list-table:: Electrical characteristics (CI run on commit 8f1a43f)
    :header-rows: 1
 
    * - Parameter
@@ -283,9 +283,9 @@ Icarus and OpenROAD.
      - model on extracted-core parameters
    * - Model first-image rejection without mismatch
      - all corners
-     - 62.73
-     - 62.73
-     - 65.00
+     - 61.48
+     - 61.48
+     - 64.18
      - dB
      - at least 30
      - model
@@ -300,7 +300,7 @@ Icarus and OpenROAD.
    * - Model first-image rejection minus transistor value
      - tt
      -
-     - 0.57
+     - 0.68
      -
      - dB
      - at most 2
@@ -331,7 +331,7 @@ Icarus and OpenROAD.
      - logic
 
 Min and max are the least and greatest over ss_cold, tt and ff_hot, and typ is tt. All of them
-come from the CI run on commit db08ceb (``.ci/run`` in a fresh clone, 22 December 2026), whose
+come from the CI run on commit 8f1a43f (``.ci/run`` in a fresh clone, 22 December 2026), whose
 verdict on every configuration was SIGNOFF PASS. At ss_cold the first image settles to about
 61 dB in a 500 ns run, 0.8 dB under the bench's reading (design notes, model against the
 chain). Both image rejections are least at ss_cold
@@ -355,7 +355,7 @@ least value at the lower channel edge.
 
 .. image:: channel_rejection.png
 
-At tt (``make sweeps``, commit 4c8cc66) the first image stays between 62.7 and 63.2 dB across
+At tt (``make sweeps``, commit 6f286b8) the first image stays between 61.4 and 61.9 dB across
 the channel. The second image has notches near 6.5, 9.75 and 15 MHz, stays above 48.7 dB from
 6.25 to 15 MHz, and falls to 33.2 dB at the 5 MHz edge. The gain falls from 16.1 dB at 5 MHz to
 14.2 dB at 15 MHz. The model holds the mixers' gains at their 10 MHz values across the channel
@@ -365,12 +365,12 @@ Sensitivity to quadrature and gain errors
 -----------------------------------------
 
 The model with deliberate errors added to the measured tt parameters (``make sweeps``, commit
-4c8cc66):
+6f286b8):
 
 .. image:: error_sensitivity.png
 
-The LO1 quadrature sets the first image: 2 degrees of LO1 error leave 35.0 dB, and 30 dB is
-reached at 3.6 to 3.8 degrees either way. The LO2 quadrature error turns the two cores on LO2 Q
+The LO1 quadrature sets the first image: 2 degrees of LO1 error leave 34.8 dB, and 30 dB is
+reached at 3.5 to 3.7 degrees either way. The LO2 quadrature error turns the two cores on LO2 Q
 together, which the double-quadrature sum absorbs, so 5 degrees move the first image by less
 than 0.2 dB and leave the second image above 65 dB. A gain error of 2 % on any one core leaves
 45.2 dB on the lesser image. Of the LO1 network's parts, the capacitors of the last ring matter
@@ -385,10 +385,10 @@ Mismatch
 The mismatch bench draws 40 samples with fixed seeds at the typical process, 2.7 V and -40 C,
 simulates the signal path once a sample (benches/mismatch.sp, second mixer and polyphase filter
 from their extracted layouts) and takes both rejections from the chip model. In the CI run on
-commit db08ceb all 40 samples reached 28 dB on both images (the row asks for 38). The first
-image ranged from 32.8 to 56.1 dB (median 42.0 dB) and the second from 35.8 to 68.5 dB (median
+commit 8f1a43f all 40 samples reached 28 dB on both images (the row asks for 38). The first
+image ranged from 29.9 to 67.9 dB (median 42.2 dB) and the second from 35.8 to 68.5 dB (median
 50.7 dB). The LO1 I/Q phase ranged from 88.94 to 90.75 degrees (standard deviation 0.52
-degree), and the gain from 15.29 to 15.93 dB. In the least sample on the first image (32.8 dB)
+degree), and the gain from 15.29 to 15.93 dB. In the least sample on the first image (29.9 dB)
 the two first-stage paths differ by 0.38 dB in gain, which alone leaves about 33 dB, and lie
 90.27 degrees apart.
 
@@ -450,19 +450,21 @@ applied, and the gain and phase split that the pin should read. The sequencer te
 arithmetic to the pin amplitudes of each window and checks that it returns the model's own split,
 on the nominal parameters and on parameters with 3 degrees of LO1 error and a QI core 10 % weak.
 
-The parameters come from one deck of the whole signal path (benches/mismatch.sp): a 15 ns
-transient of the first stage with the desired channel and an image tone, a 130 ns transient
-of the second stage driven in quadrature on both sidebands, and an .ac run of the load network.
+The parameters come from one deck of the whole signal path (benches/mismatch.sp): two 15 ns
+transients of the first stage, one with the desired channel and one with the first image, both
+read at their 500 MHz IF1, a 130 ns transient of the second stage driven in quadrature on both
+sidebands, and an .ac run of the load network for each IF2 current pattern.
 The mismatch bench runs it once a sample; the model bench runs it at tt beside the chain's
 desired and first-image transients and compares the two first-image rejections.
 
-In the CI run on commit db08ceb the model bench read the first image at 62.73 dB from the model
-and 62.16 dB from the chain at tt, 0.57 dB apart against the 2 dB that the agreement row allows,
-and the gain at 14.90 against 15.11 dB; its three decks took 319 s of ngspice CPU. The same
+In the CI run on commit 8f1a43f the model bench read the first image at 61.48 dB from the model
+and 62.16 dB from the chain at tt, 0.68 dB apart against the 2 dB that the agreement row allows,
+and the gain at 14.90 against 15.11 dB; its decks took 347 s of ngspice CPU. The chain's 800 ns
+reference reads the first image at 61.62 dB at tt (design notes, convergence study). The same
 run's nominal mismatch decks and chain runs at the other corners compare as follows (the
 agreement row is held at tt only):
 
-.. list-table:: Model without mismatch against the chain (CI run on commit db08ceb)
+.. list-table:: Model without mismatch against the chain (CI run on commit 8f1a43f)
    :header-rows: 1
 
    * - Corner
@@ -471,32 +473,31 @@ agreement row is held at tt only):
      - Second image, model
      - Second image, chain
    * - ss_cold
-     - 64.94 dB
+     - 64.18 dB
      - 61.73 dB
      - 49.44 dB
      - 50.33 dB
    * - tt
-     - 62.73 dB
+     - 61.48 dB
      - 62.16 dB
      - 67.08 dB
      - 71.88 dB (67.2 dB settled)
    * - ff_hot
-     - 65.00 dB
+     - 63.53 dB
      - 64.20 dB
      - 50.90 dB
      - 50.55 dB
 
-At ss_cold the model reads the first image 3.2 dB above the chain. Both figures are residues
-under 0.1 % of the desired tone. The first stage was ruled out, and the image tone's IF1
-frequency in the parameter deck accounts for 0.8 dB; the rest has not been traced (design
-notes).
+At ss_cold the model reads the first image 2.5 dB above the chain, whose own reading there is
+about 0.8 dB high. Both figures are residues under 0.1 % of the desired tone. The first stage
+was ruled out; the rest has not been traced (design notes).
 
 Layout
 ------
 
 The second mixer's four cores and the polyphase filter are drawn by klayout.db scripts
 (layout/second_mixer.py, layout/polyphase.py) with the kit's PCells; the pictures come from
-``make pictures``. In the CI run on commit db08ceb both passed the kit's DRC and matched their
+``make pictures``. In the CI run on commit 8f1a43f both passed the kit's DRC and matched their
 schematics in LVS.
 
 .. list-table::
@@ -525,7 +526,7 @@ Sign-off
 --------
 
 ``make test`` runs the unit tests and then ``signoff run`` on each configuration in signoff/.
-Only a run whose last line is SIGNOFF PASS is signed off. In the CI run on commit db08ceb all
+Only a run whose last line is SIGNOFF PASS is signed off. In the CI run on commit 8f1a43f all
 three configurations (the chip, and the drawn second mixer and polyphase filter on their own,
 with DRC, LVS and extraction) ended in SIGNOFF PASS, with all three planted faults of the chip
 caught and signoff/pending empty.

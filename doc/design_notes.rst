@@ -154,6 +154,9 @@ IF1 read 89.770 degrees against 89.768 at 4.9 GHz), and the second stage a 470 M
 tone beside the 500 MHz one, so the model takes a measured gain for every sideband
 that a case uses. With the schematic second mixer the nominal model then read 54.1 dB
 on the first image against 54.2 dB on the chain (mismatch bench with no samples, tt).
+The 600 MHz image tone later proved 1.25 dB off once the step error was gone, and the
+image has a first-stage run of its own at 4.9 GHz now (see the model's first image read
+at the wrong IF1).
 
 One instance of the signal path now serves all three analyses of a sample, rather
 than three copies of the second mixer. That keeps every parameter on one draw and
@@ -219,7 +222,9 @@ showed it:
   5 ps) the CI run on commit db08ceb took 86.7 CPU-minutes and 14.4 minutes of wall time,
   against 121.7 CPU-minutes on commit 002469e. The chain at tt took 624 s against 864 s and a
   mismatch sample 22 s against 35 s, but part of that is less contention: the testpin bench,
-  unchanged, took 1104 s against 1373 s.
+  unchanged, took 1104 s against 1373 s. The mismatch deck's separate image run (see the
+  model's first image read at the wrong IF1) brought the CI run on commit 8f1a43f to 99.3
+  CPU-minutes and 16.9 minutes of wall time.
 
 First image misread by gear at 5 ps
 -----------------------------------
@@ -397,32 +402,48 @@ second image at 50.90 dB at ff_hot against 50.81 dB.
 The model bench makes that comparison itself at tt, with the chain bench's own desired and
 first-image runs beside the parameter deck. In the CI run on commit db08ceb, with the
 first-image runs by the trapezoidal rule, it read the first image at 62.73 dB from the model
-and 62.16 dB from the chain, 0.57 dB apart, and the gain at 14.90 against 15.11 dB, in 319 s
-of ngspice CPU. The same run's nominal decks and chain runs agree within 0.9 dB on the
-first image at ff_hot (65.00 against 64.20 dB) and on the second image at both extreme
-corners, but at ss_cold the model reads the first image at 64.94 dB against the chain's
-61.73 dB (gear at 2 ps and 3 ps read 64.34 and 61.52 dB, so neither is a step artefact). The
-agreement row holds at tt only; both figures are residues under 0.1 % of the desired tone.
-
-What was run on the 3.2 dB at ss_cold (experiment copies of commit 2aea5fd, outside CI):
+and 62.16 dB from the chain, 0.57 dB apart, but at ss_cold the nominal deck read 64.94 dB
+against the chain's 61.73 dB (gear at 2 ps and 3 ps read 64.34 and 61.52 dB, so neither is a
+step artefact). What was run on that 3.2 dB (experiment copies of commit 2aea5fd, outside CI):
 
 - The chain's first stage is not the cause. A first-image chain run at ss_cold that also
   saved the IF1 and LO1 nets read the image's Q-to-I ratio at IF1 as -0.0053 dB and -89.901
   degrees and LO1 at 89.905 degrees; the mismatch deck with its image tone moved to 4.9 GHz
   read -0.0050 dB, -89.902 degrees and 89.906 degrees.
-- The model takes the first stage's image gains at 600 MHz IF1 (a 4.8 GHz tone, so that one
-  run holds the desired channel too), where the chain's image arrives at 500 MHz. With the
-  gains at 500 MHz put in, the model reads 64.18 dB at ss_cold (0.76 dB less) and 61.48 dB at
-  tt (1.25 dB less, 0.14 dB from the 800 ns reference's 61.62 dB). The deck keeps the one run:
-  a second first-stage run would cost every sample about 8 s.
+- The deck read the first stage's image gains at 600 MHz IF1, from a 4.8 GHz tone beside the
+  desired one, where the chain's image arrives at 500 MHz. With the gains at 500 MHz put in,
+  the model read 64.18 dB at ss_cold (0.76 dB less) and 61.48 dB at tt (1.25 dB less, 0.14 dB
+  from the 800 ns reference's 61.62 dB). The next section gives the fix.
 - The chain's own reading at ss_cold is about 0.8 dB high. A 500 ns first-image run read
   61.65, 59.92, 61.15, 60.53 and 60.89 dB over 100 ns windows from 200, 250, 300, 350 and
   400 ns (against the desired run's matching windows), where the bench reads 61.73 dB from
   200 to 300 ns; the desired gain itself rings by 0.07 dB over the same windows. The
   convergence study, at tt, allows 1 dB on this figure.
 
-That leaves about 2.5 dB at ss_cold in the second stage or the load network, which has not
-been traced.
+With the fix, the CI run on commit 8f1a43f read the first image at 61.48 dB from the model and
+62.16 dB from the chain at tt, 0.68 dB apart (347 s of ngspice CPU for the model bench), and
+the nominal decks read 64.18 and 63.53 dB at ss_cold and ff_hot against the chain's 61.73 and
+64.20 dB. The second image agrees within 0.9 dB at both extreme corners. About 2.5 dB at
+ss_cold, less the chain's own 0.8 dB, lies in the second stage or the load network and has
+not been traced; the agreement row holds at tt only, and both figures are residues under
+0.1 % of the desired tone.
+
+Model's first image read at the wrong IF1
+-----------------------------------------
+
+The mismatch deck ran the desired channel (5.9 GHz) and a first-image tone at 4.8 GHz in one
+first-stage transient, so that each path's two gains came from one run: the image tone left
+the first stage at 600 MHz, apart from the desired one at 500 MHz. The chain's first image at
+4.9 GHz leaves it at 500 MHz, and the paths' Q-to-I ratio differs enough across those
+100 MHz to read the model's first image 1.25 dB high at tt. Both tones at
+500 MHz can't share a run, since each path then carries their sum.
+
+Fix: the deck runs the first stage twice, the desired channel alone and then the image alone
+at 4.9 GHz, both read at 500 MHz (commit 6f286b8). The image run first read 57.00 dB at tt:
+``reset`` brings back the header's options, so the second run went by gear at 5 ps, with the
+error of the section above; it now sets the trapezoidal rule again after the reset, and reads
+61.48 dB at tt and 64.18 dB at ss_cold (`signoff sim ... mismatch --samples 0`). A sample now
+takes 31 to 35 s at -40 C (CI run on commit 8f1a43f) against 22 s with the one run.
 
 Where a block slip moves the model
 ----------------------------------
@@ -432,8 +453,9 @@ had to be a slip that the model's rejection really feels. The issue proposed one
 capacitor at half its size. Each candidate below was patched into a copy of the project
 and run as `signoff sim signoff/imagemixer.toml mismatch --corner tt --samples 0`
 (commit 4f93997 with the candidate applied, the first stage still by gear at 5 ps, which
-reads the LO1 phase about 0.15 degree low; with the trapezoidal rule the planted fault reads
-22.59 dB, on commit 4c8cc66):
+reads the LO1 phase about 0.15 degree low; with the trapezoidal rule and the image read at
+500 MHz the planted fault reads 22.38 to 22.52 dB at the three corners in the CI run on commit
+8f1a43f):
 
 .. list-table::
    :header-rows: 1
@@ -471,15 +493,15 @@ Model sweeps
 
 `make sweeps` runs the nominal parameter deck at tt with an .ac run of the load network
 across the channel, and then the model at each channel frequency and with each deliberate
-error (commit 4c8cc66, 15.9 s of ngspice CPU). The mixers' gains are held at their 10 MHz
+error (commit 6f286b8, 23.8 s of ngspice CPU). The mixers' gains are held at their 10 MHz
 values across the channel, because at IF1 the channel spans only 2 % of the carrier.
 
-- Across 5 to 15 MHz the first image stays between 62.7 and 63.2 dB. The second image
+- Across 5 to 15 MHz the first image stays between 61.4 and 61.9 dB. The second image
   follows the polyphase filter, with notches near 6.5, 9.75 and 15 MHz, at least 48.7 dB from
   6.25 to 15 MHz, and its least value, 33.2 dB, at the 5 MHz edge, where the lowest pole is
   furthest away. The gain falls from 16.1 dB at 5 MHz to 14.2 dB at 15 MHz.
-- An LO1 phase error of 2 degrees takes the first image to 35.0 dB, and 30 dB is reached
-  at -3.6 and +3.8 degrees; the second image hardly moves. The tt parameters already carry
+- An LO1 phase error of 2 degrees takes the first image to 34.8 dB, and 30 dB is reached
+  at -3.5 and +3.7 degrees; the second image hardly moves. The tt parameters already carry
   0.14 degree of LO1 error, so the curve is not quite symmetric about zero.
 - An LO2 phase error of up to 5 degrees leaves the first image within 0.2 dB and keeps the
   second image between 65.0 and 69.8 dB. It turns the two cores on LO2 Q together, which the

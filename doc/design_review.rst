@@ -131,8 +131,9 @@ case yet, the row says so and the item is on the pending list.
      - One instance of the signal path serves every analysis. Both IF1 inputs
        are driven in quadrature at 500 MHz (upper sideband) and 470 MHz (lower
        sideband) and each core is read from its own quad collectors. The first
-       stage carries a 4.8 GHz image tone beside the desired channel, so the
-       model takes a measured gain for every sideband it uses
+       stage runs the desired channel and then the first image at 4.9 GHz,
+       each read at 500 MHz, so the model takes a measured gain for every
+       sideband it uses
      - nominal model against the chain at tt and ff_hot (design notes);
        mismatch_yield; unit tests of the parameter extraction and the model
    * - 15

@@ -23,7 +23,7 @@ test_en, tclk --> sequencer (SystemVerilog, d_cosim in the benches) ---------+
 
 ## Results
 
-The figures come from the CI run of 22 December 2026 on commit db08ceb (`.ci/run` in a fresh
+The figures come from the CI run of 22 December 2026 on commit 8f1a43f (`.ci/run` in a fresh
 clone, 8 cores), whose verdict on every configuration was SIGNOFF PASS, with signoff/pending
 empty and all three planted faults of the chip caught. "Extracted core" means that
 second_mixer and polyphase are simulated from their extracted layouts and the other blocks from
@@ -37,13 +37,13 @@ corner, the model's figures and the curves.
 | Second-image (5.88 GHz) rejection | at least 30 dB | 50.3 dB | ss_cold (50.6 dB at ff_hot, 71.9 dB at tt) | met, extracted core |
 | Voltage conversion gain, RF pins to IF load | at least 8 dB | 13.7 dB | ff_hot (15.1 dB at tt, 15.6 dB at ss_cold) | met, extracted core |
 | Largest npn13G2 Vce in a Gilbert stack | at most 1.5 V | 1.03 V | ss_cold at 3.6 V, 125 C | met, extracted core |
-| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 32.8 and 35.8 dB) | met, model on extracted-core parameters |
+| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 29.9 and 35.8 dB) | met, model on extracted-core parameters |
 | Test-pin gain split against direct measurement | at most 0.2 dB | 0.003 dB | tt, worse of balanced and skewed | met, extracted core |
 | Test-pin phase split against direct measurement | at most 1 degree | 0.10 degree | tt, worse of balanced and skewed | met, extracted core |
 | Supply current at 3.3 V | at most 30 mA | 22.5 mA | tt | met, extracted core |
 | Input IP3 (stretch) | at least -10 dBm | -7.2 dBm | tt | met, extracted core |
-| Model first-image rejection against transistors | within 2 dB | 0.57 dB | tt (62.73 dB model, 62.16 dB chain) | met, model and extracted core |
-| Model first-image rejection without mismatch (own row) | at least 30 dB | 62.7 dB | tt (64.9 dB at ss_cold, 65.0 dB at ff_hot) | met, model |
+| Model first-image rejection against transistors | within 2 dB | 0.68 dB | tt (61.48 dB model, 62.16 dB chain) | met, model and extracted core |
+| Model first-image rejection without mismatch (own row) | at least 30 dB | 61.5 dB | tt (64.2 dB at ss_cold, 63.5 dB at ff_hot) | met, model |
 | Model second-image rejection without mismatch (own row) | at least 30 dB | 49.4 dB | ss_cold (50.9 dB at ff_hot, 67.1 dB at tt) | met, model |
 | Sequencer bench errors, reset unknowns, flow violations | 0 each | 0, 0, 0 | RTL, gate netlist, stock flow | met, logic |
 | Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 14.02 ns and 0.145 ns | 50 MHz tclk | met, logic |
@@ -72,22 +72,22 @@ it ran beside them.
 
 | Bench | Runs | CPU |
 |---|---|---|
-| chain | 3 transients (250, 300 and 500 ns) at each of 3 corners, one at a time (two at ss_cold) | 10.4 min at tt, 17.9 min at ss_cold, 10.3 min at ff_hot |
-| testpin | 2 transients of 980 ns (balanced and skewed), at once | 18.4 min |
-| mismatch | 40 samples of one deck (15 ns and 130 ns of transient, two .ac), and the nominal deck at 3 corners | 22 s a sample, 14.7 min in all; 15 to 21 s a corner |
-| model | the mismatch deck and the chain's desired and first-image runs at tt | 5.3 min |
-| iip3 | 1 transient of 400 ns | 3.7 min |
-| stack | 20 ns at 3 corners | 16 to 17 s each |
-| supply | 20 ns | 21 s |
-| flow | the sequencer through the stock OpenROAD flow | 53 s of CPU (no ngspice) |
+| chain | 3 transients (250, 300 and 500 ns) at each of 3 corners, one at a time (two at ss_cold) | 11.0 min at tt, 19.0 min at ss_cold, 11.0 min at ff_hot |
+| testpin | 2 transients of 980 ns (balanced and skewed), at once | 19.5 min |
+| mismatch | 40 samples of one deck (two 15 ns and one 130 ns transient, two .ac), and the nominal deck at 3 corners | 31 to 35 s a sample, 21.8 min in all; 22 to 33 s a corner |
+| model | the mismatch deck and the chain's desired and first-image runs at tt | 5.8 min |
+| iip3 | 1 transient of 400 ns | 4.1 min |
+| stack | 20 ns at 3 corners | about 16 s each |
+| supply | 20 ns | 30 s |
+| flow | the sequencer through the stock OpenROAD flow | 58 s of CPU (no ngspice) |
 | logic | Icarus on the RTL and the flow's gate netlist | about 6 s (`signoff sim ... logic` alone, outside CI; no ngspice) |
-| faults | the supply, logic and mismatch benches on three faulted copies | 33 s for the check |
-| second_mixer | core balance at 3 corners, DRC, LVS, extraction and the layout fault | 15 s for the rows |
+| faults | the supply, logic and mismatch benches on three faulted copies | 47 s for the check |
+| second_mixer | core balance at 3 corners, DRC, LVS, extraction and the layout fault | 16 s for the rows |
 | polyphase | sequence rejection by .ac at 3 corners, DRC, LVS, extraction and the layout fault | 3 s for the rows |
 
-The whole run took 86.7 CPU-minutes (as .ci/run reports them, every process it waited for) and
-14.4 minutes of wall time on 8 cores. The testpin bench is the longest single job, about 9
-minutes of wall time once it starts. On 2 cores the same work needs at least 44 minutes of
+The whole run took 99.3 CPU-minutes (as .ci/run reports them, every process it waited for) and
+16.9 minutes of wall time on 8 cores. The testpin bench is the longest single job, about 10
+minutes of wall time once it starts. On 2 cores the same work needs at least 50 minutes of
 wall time, plus whatever the scheduling of the jobs adds, inside CI's 120 minutes. This was
 estimated from the 8-core run and has not been run on 2 cores.
 
