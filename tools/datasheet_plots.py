@@ -120,9 +120,13 @@ def plot_corners(found, output):
 
 def plot_mismatch(samples, output):
     figure, axes = plt.subplots(figsize=(5, 3.6))
-    axes.scatter([s[0] for s in samples], [s[1] for s in samples], s=14)
+    first, second = [s[0] for s in samples], [s[1] for s in samples]
+    axes.scatter(first, second, s=14)
+    # The pass lines at 28 dB stay in view however close the samples come
     axes.axvline(28, color="gray", linestyle="--", linewidth=1)
     axes.axhline(28, color="gray", linestyle="--", linewidth=1)
+    axes.set_xlim(left=min(25, min(first) - 2))
+    axes.set_ylim(bottom=min(25, min(second) - 2))
     axes.set(xlabel="first-image rejection (dB)", ylabel="second-image rejection (dB)",
              title=f"Mismatch, {len(samples)} samples at 2.7 V, -40 C (model)")
     axes.grid(True, alpha=0.3)
