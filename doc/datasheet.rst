@@ -334,10 +334,10 @@ Min and max are the least and greatest over ss_cold, tt and ff_hot, and typ is t
 come from the CI run on commit 8f1a43f (``.ci/run`` in a fresh clone, 22 December 2026), whose
 verdict on every configuration was SIGNOFF PASS. At ss_cold the first image settles to about
 61 dB in a 500 ns run, 0.8 dB under the bench's reading (design notes, model against the
-chain). Both image rejections are least at ss_cold
-and the gain at ff_hot. The second image at the two extreme corners follows the polyphase
-filter, whose own sequence rejection at 10 MHz falls from 76.1 dB at tt to 49.7 dB at ff_hot in
-its block configuration (signoff/polyphase.toml, same run) as its poles move with the passives.
+chain). Both image rejections are least at ss_cold and the gain at ff_hot. The second image
+at the two extreme corners follows the polyphase filter, whose own sequence rejection at
+10 MHz falls from 76.1 dB at tt to 49.7 dB at ff_hot in its block configuration
+(signoff/polyphase.toml, same run) as its poles move with the passives.
 
 .. image:: corners.png
 
@@ -460,7 +460,8 @@ desired and first-image transients and compares the two first-image rejections.
 In the CI run on commit 8f1a43f the model bench read the first image at 61.48 dB from the model
 and 62.16 dB from the chain at tt, 0.68 dB apart against the 2 dB that the agreement row allows,
 and the gain at 14.90 against 15.11 dB; its decks took 347 s of ngspice CPU. The chain's 800 ns
-reference reads the first image at 61.62 dB at tt (design notes, convergence study). The same
+reference reads the first image at 61.62 dB at tt (design notes, convergence study, ``make
+convergence`` on commit 4c8cc66). The same
 run's nominal mismatch decks and chain runs at the other corners compare as follows (the
 agreement row is held at tt only):
 
@@ -489,7 +490,7 @@ agreement row is held at tt only):
      - 50.55 dB
 
 At ss_cold the model reads the first image 2.5 dB above the chain, whose own reading there is
-about 0.8 dB high. Both figures are residues under 0.1 % of the desired tone. The first stage
+about 0.8 dB high, so the model is about 3.3 dB above the chain's settled value. Both figures are residues under 0.1 % of the desired tone. The first stage
 was ruled out; the rest has not been traced (design notes).
 
 Layout

@@ -242,9 +242,9 @@ Fix: the first-image chain run and the mismatch deck's first stage take the trap
 at the same 5 ps cap and reltol 1e-4, and the convergence reference runs gear at 3 ps. The
 chain's first-image run read 62.16, 61.73 and 64.20 dB at tt, ss_cold and ff_hot (`signoff
 sim signoff/imagemixer.toml chain` with that run's method changed, on commits 002469e and
-62b927c, which differ only in their documents), within
-0.7 dB of gear at 3 ps. The mismatch deck read the model's first image at 62.73, 64.94 and
-65.00 dB (`signoff sim signoff/imagemixer.toml mismatch --samples 0`, commit 4c8cc66),
+62b927c, which differ only in their documents), within 0.7 dB of gear at 3 ps. The mismatch deck read the model's first image at 62.73, 64.94 and
+65.00 dB (`signoff sim signoff/imagemixer.toml mismatch --samples 0`, commit 4c8cc66, with
+the image still read at 600 MHz, see the model's first image read at the wrong IF1),
 against 62.68, 64.34 and 64.65 dB with gear at 2 ps, and its whole run took 14.7, 20.6 and
 14.8 s of ngspice CPU against 30 s at ss_cold and 21 s at ff_hot for gear at 2 ps. The
 second stage keeps gear, since the trapezoidal rule there moved the first image by 2 dB.
@@ -423,10 +423,10 @@ step artefact). What was run on that 3.2 dB (experiment copies of commit 2aea5fd
 With the fix, the CI run on commit 8f1a43f read the first image at 61.48 dB from the model and
 62.16 dB from the chain at tt, 0.68 dB apart (347 s of ngspice CPU for the model bench), and
 the nominal decks read 64.18 and 63.53 dB at ss_cold and ff_hot against the chain's 61.73 and
-64.20 dB. The second image agrees within 0.9 dB at both extreme corners. About 2.5 dB at
-ss_cold, less the chain's own 0.8 dB, lies in the second stage or the load network and has
-not been traced; the agreement row holds at tt only, and both figures are residues under
-0.1 % of the desired tone.
+64.20 dB. The second image agrees within 0.9 dB at both extreme corners. At ss_cold the model
+reads 2.5 dB above the chain's bench reading and about 3.3 dB above its settled value. That
+gap lies in the second stage or the load network and has not been traced. The agreement row
+holds at tt only, and both figures are residues under 0.1 % of the desired tone.
 
 Model's first image read at the wrong IF1
 -----------------------------------------
@@ -435,11 +435,12 @@ The mismatch deck ran the desired channel (5.9 GHz) and a first-image tone at 4.
 first-stage transient, so that each path's two gains came from one run: the image tone left
 the first stage at 600 MHz, apart from the desired one at 500 MHz. The chain's first image at
 4.9 GHz leaves it at 500 MHz, and the paths' Q-to-I ratio differs enough across those
-100 MHz to read the model's first image 1.25 dB high at tt. Both tones at
-500 MHz can't share a run, since each path then carries their sum.
+100 MHz to read the model's first image 1.25 dB high at tt. Both tones at 500 MHz can't share
+a run, since each path then carries their sum.
 
 Fix: the deck runs the first stage twice, the desired channel alone and then the image alone
-at 4.9 GHz, both read at 500 MHz (commit 6f286b8). The image run first read 57.00 dB at tt:
+at 4.9 GHz, both read at 500 MHz (commit 6f286b8). In an experiment copy before that commit
+the image run first read 57.00 dB at tt:
 ``reset`` brings back the header's options, so the second run went by gear at 5 ps, with the
 error of the section above; it now sets the trapezoidal rule again after the reset, and reads
 61.48 dB at tt and 64.18 dB at ss_cold (`signoff sim ... mismatch --samples 0`). A sample now
