@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 LAYOUTS := second_mixer polyphase
 
-.PHONY: all chain flow rtl layout pictures capacitances crossings convergence model-arguments sweeps plots unit test clean
+.PHONY: all setup chain flow rtl layout pictures capacitances crossings convergence model-arguments sweeps plots unit test clean
 
 all: rtl layout
 
@@ -69,10 +69,14 @@ plots:
 crossings:
 	$(PYTHON) tools/crossings.py
 
-unit:
+# Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-test: rtl layout unit
+test: setup rtl layout unit
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

@@ -62,7 +62,7 @@ wrdata image1.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 alterparam frf=5.88e9
 reset
-option reltol=3e-4 method=gear
+option reltol=3e-4 method=trap
 tran 10p 500n
 wrdata image2.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time

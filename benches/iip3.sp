@@ -52,11 +52,12 @@ cload if_p if_n 2p
 xdut vcc 0 vdig rf_p rf_n lo1_p lo1_n lo2_p lo2_n iref if_p if_n test_en sel_i sel_q test_pin imagemixer
 
 * The source EMF is written as well, because IIP3 is quoted in available power. The
-* tones are read with 7 ps steps at reltol 3e-4, which a 10 ps cap made dearer.
+* trapezoidal rule at a 10 ps cap, as in the chain's desired run, read the same IIP3 as
+* gear at 7 ps within 0.001 dB, with 30 % fewer steps.
 .control
-option reltol=3e-4
+option reltol=3e-4 method=trap
 save v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 7p 400n
+tran 10p 400n
 wrdata iip3.txt v(rf_src_p,rf_src_n) v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 .endc
