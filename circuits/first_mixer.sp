@@ -16,12 +16,9 @@ xq5 em_p rf_p deg_p gnd npn13G2 Nx=2 $ RF pair, two emitters for lower rb
 xq6 em_n rf_n deg_n gnd npn13G2 Nx=2
 xre1 deg_p tail gnd rppd w=2u l=0.76u b=0 $ 133 ohm, 0.1 V of degeneration
 xre2 deg_n tail gnd rppd w=2u l=0.76u b=0
-xmt tail tail_gate gnd gnd sg13_hv_nmos w=150u l=1u ng=30 ad=25p as=26p pd=186u ps=192u $ 15 units, 1.5 mA
-
-xw1 out_p gnd cparasitic c=15f $ load to second_mixer inputs
-xw2 out_n gnd cparasitic c=15f
-xw3 em_p gnd cparasitic c=4f
-xw4 em_n gnd cparasitic c=4f
+* Four fingers of 37.5 um rather than 30 of 5 um: each finger is a device in the
+* extracted netlist that every whole-chip run carries.
+xmt tail tail_gate gnd gnd sg13_hv_nmos w=150u l=1u ng=4 ad=28.5p as=39.75p pd=151.5u ps=227.1u $ 15 units, 1.5 mA
 .ends first_mixer_cell
 
 .subckt first_mixer vcc gnd vbn rf_p rf_n loi_p loi_n loq_p loq_n if1i_p if1i_n if1q_p if1q_n
@@ -53,11 +50,4 @@ xrlq2 vq qq_n gnd rppd w=1u l=7.5u b=0
 * I and Q cells share the RF pins
 xcelli vcc gnd vbn qi_p qi_n rfb_p rfb_n if1i_p if1i_n first_mixer_cell
 xcellq vcc gnd vbn qq_p qq_n rfb_p rfb_n if1q_p if1q_n first_mixer_cell
-
-xw1 rfb_p gnd cparasitic c=20f $ RF fan-out to both cells
-xw2 rfb_n gnd cparasitic c=20f
-xw3 qi_p gnd cparasitic c=8f
-xw4 qi_n gnd cparasitic c=8f
-xw5 qq_p gnd cparasitic c=8f
-xw6 qq_n gnd cparasitic c=8f
 .ends first_mixer
