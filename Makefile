@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 KLAYOUT ?= klayout
-LAYOUTS := second_mixer polyphase
+LAYOUTS := first_mixer second_mixer polyphase
 
 .PHONY: all chain flow rtl layout pictures capacitances crossings convergence model-arguments sweeps plots unit test clean
 
@@ -31,8 +31,10 @@ pictures: layout
 capacitances: layout
 	$(SIGNOFF) extract signoff/second_mixer.toml second_mixer
 	$(SIGNOFF) extract signoff/polyphase.toml polyphase
+	$(SIGNOFF) extract signoff/first_mixer.toml first_mixer
 	$(PYTHON) tools/node_capacitance.py build/extracted/second_mixer.spice 'if1*' 'if2*' --cross if1i if1q --cross ii qq --cross ii qi --cross iq qq --cross iq qi
 	$(PYTHON) tools/node_capacitance.py build/extracted/polyphase.spice 'in_*' 's1_*' 's2_*' 'out_*'
+	$(PYTHON) tools/node_capacitance.py build/extracted/first_mixer.spice 'if1*' 'q[iq]_*' --cross if1i if1q --cross qi qq
 
 # The main job: the whole chain at the typical corner
 chain: rtl layout

@@ -1,0 +1,387 @@
+# First-stage Gilbert pair, drawn with the kit's npn13G2, rppd, cmim and thick-oxide MOS PCells
+import klayout.db as db
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0),
+          "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0),
+          "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}
+LEVELS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+# Cut below each level: layer, size, space, and the metal it needs around it. A box that reaches TopMetal1 must
+# be 1.64 um wide at least, and one that reaches TopMetal2 2 um.
+CUT_BELOW = {"M2": ("V1", 0.19, 0.29, 0.055), "M3": ("V2", 0.19, 0.29, 0.055), "M4": ("V3", 0.19, 0.29, 0.055),
+             "M5": ("V4", 0.19, 0.29, 0.055), "TM1": ("TV1", 0.42, 0.42, 0.42), "TM2": ("TV2", 0.9, 1.06, 0.5)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("first_mixer")
+pcells = {}
+
+
+def on_grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def variant(name, **parameters):
+    key = (name, *sorted(parameters.items()))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in parameters.items()})
+        assert pcells[key] is not None, f"SG13_dev has no {name}"
+    return pcells[key]
+
+
+def pieces(cell, layer, rotation=0):
+    """The PCell's merged shapes on a layer, turned as placed, from the bottom up and then left to right."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    turn = db.DTrans(rotation, False, 0, 0)
+    boxes = [turn * polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+    return sorted(boxes, key=lambda box: (round(box.bottom, 3), round(box.left, 3)))
+
+
+def spread(low, high, size, space):
+    """Where as many cuts as fit between low and high start, centred between them."""
+    count = int((high - low + space + 1e-6) // (size + space))
+    first = (low + high - count * size - (count - 1) * space) / 2
+    return [first + number * (size + space) for number in range(count)]
+
+
+def label(text, layer, x, y):
+    top.shapes(layout.layer(LAYERS[layer][0], 25)).insert(db.DText(text, on_grid(x), on_grid(y)))
+
+
+class Side:
+    """One side of the RF axis, drawn with y measured away from the axis; the lower side is its mirror image."""
+
+    def __init__(self, sign):
+        self.sign = sign
+
+    def box(self, layer, x0, y0, x1, y1):
+        """A rectangle in this side's coordinates, which it also returns."""
+        drawn = db.DBox(*(on_grid(value) for value in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+        top.shapes(layout.layer(*LAYERS[layer])).insert(drawn if self.sign > 0 else db.DTrans(db.DTrans.M0) * drawn)
+        return drawn
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, margin):
+        across, up = spread(x0 + margin, x1 - margin, size, space), spread(y0 + margin, y1 - margin, size, space)
+        assert across and up, f"{layer} does not fit in {x0, y0, x1, y1}"
+        for x in across:
+            for y in up:
+                self.box(layer, x, y, x + size, y + size)
+
+    def via(self, x0, y0, x1, y1, low, high):
+        """The box on every level from low to high, with cuts between each two."""
+        levels = LEVELS[LEVELS.index(low):LEVELS.index(high) + 1]
+        for level in levels:
+            self.box(level, x0, y0, x1, y1)
+        for level in levels[1:]:
+            name, size, space, margin = CUT_BELOW[level]
+            self.cuts(name, x0, y0, x1, y1, size, space, margin)
+
+    def place(self, cell, x, y, rotation=0):
+        """An instance at (x, y) on this side; its shapes are then read in this side's coordinates."""
+        placement = db.DTrans(rotation, False, on_grid(x), on_grid(y))
+        if self.sign < 0:
+            placement = db.DTrans(db.DTrans.M0) * placement
+        top.insert(db.DCellInstArray(cell.cell_index(), placement))
+        shift = db.DTrans(on_grid(x), on_grid(y))
+        return lambda layer: [shift * box for box in pieces(cell, layer, rotation)]
+
+    def npn(self, x, y, emitters):
+        """npn13G2 centred on x with its substrate ring contacted left and right.
+        Returns the base and collector strips (Metal1), the emitter bar (Metal2) and the two ring strips."""
+        origin = x - 0.925 * (emitters - 1)
+        shapes = self.place(variant("npn13G2", Nx=emitters), origin, y)
+        metal1 = shapes("M1")
+        ring = []
+        for ring_x in (origin - 2.9, origin + 1.85 * (emitters - 1) + 2.9):
+            self.cuts("cont", ring_x - 0.08, y - 3.06, ring_x + 0.08, y + 3.51, 0.16, 0.2, 0)
+            ring.append(self.box("M1", ring_x - 0.15, y - 3.11, ring_x + 0.15, y + 3.56))
+        return metal1[0], metal1[-1], shapes("M2")[0], ring
+
+    def resistor(self, width, length, x, y, rotation=0):
+        """rppd with its body's corner at (x, y); returns its two contacts."""
+        return self.place(variant("rppd", w=f"{width}u", l=f"{length}u", b=0), x, y, rotation)("M1")
+
+    def mim(self, side, x, y):
+        """cmim with its MIM's lower left corner at (x, y); returns the MIM box."""
+        self.place(variant("cmim", w=f"{side}u", l=f"{side}u"), x, y)
+        return db.DBox(x, y, x + side, y + side)
+
+    def tab(self, mim, x, y, low):
+        """TopMetal1 from the MIM's top plate over the Metal5 rim to a landing at (x, y), and down to level low."""
+        inside_x = min(max(x, mim.left + 1.0), mim.right - 1.0)
+        inside_y = min(max(y, mim.bottom + 1.0), mim.top - 1.0)
+        self.box("TM1", min(x, inside_x) - 0.85, min(y, inside_y) - 0.85, max(x, inside_x) + 0.85, max(y, inside_y) + 0.85)
+        self.via(x - 0.85, y - 0.85, x + 0.85, y + 0.85, low, "TM1")
+
+    def nmos(self, width, fingers, x, y, exit_x):
+        """Thick-oxide nmos, l = 1 um, with its active area's corner at (x, y). Drains leave on Metal2 below the
+        gate bar, sources on Metal1 above the active area, the gate on Metal1 to exit_x. Returns drain, gate, source."""
+        shapes = self.place(variant("nmosHV", w=f"{width}u", l="1u", ng=fingers), x, y)
+        height = width / fingers
+        strips, gates = shapes("M1"), shapes("poly")
+        for number, strip in enumerate(strips):
+            middle = strip.center().x
+            if number % 2:
+                self.box("M1", middle - 0.15, y, middle + 0.15, y + height)
+                self.box("M2", middle - 0.15, y - 1.9, middle + 0.15, y + height)
+                self.cuts("V1", middle - 0.15, y + 0.1, middle + 0.15, y + height - 0.1, 0.19, 0.29, 0.055)
+            else:
+                self.box("M1", middle - 0.08, y, middle + 0.08, y + height + 1.4)
+        for gate in gates:
+            self.box("poly", gate.left, y - 0.9, gate.right, y)
+        self.box("poly", gates[0].left, y - 0.9, gates[-1].right, y - 0.4)
+        self.cuts("cont", gates[0].left, y - 0.9, gates[-1].right, y - 0.4, 0.16, 0.22, 0.17)
+        gate = self.box("M1", gates[0].left, y - 0.85, exit_x, y - 0.45)
+        drains = strips[1::2]
+        drain = self.box("M2", drains[0].left - 0.1, y - 1.9, drains[-1].right + 0.1, y - 1.3)
+        source = self.box("M1", strips[0].left, y + height + 0.9, strips[-1].right, y + height + 1.4)
+        return drain, gate, source
+
+    def ptap(self, x, y, length):
+        return self.place(variant("ptap1", w="1u", l=f"{length}u"), x, y)("M1")[0]
+
+
+# Floor plan, in one side's coordinates (y away from the axis). The four RF-pair devices form one
+# common-centroid quad across the axis: column C1 holds each side's own device (I's xq5 above, Q's xq6
+# below) and column C2 the other cell's (Q's xq5 above, I's xq6 below), so each cell's pair lies on a
+# diagonal. Everything else on a side belongs to that side's cell. The lower side is the upper one
+# mirrored, with its RF and IF1 polarities exchanged: its cell converts with the same sign, and its
+# outputs leave in the order that the second mixer takes them (if1i_p, if1i_n, gnd, if1q_p, if1q_n).
+C1 = 88.0
+C2 = C1 + 13.2
+PAIR_Y, QUAD_Y = 5.0, 18.5
+RF_LANE = (0.6, 1.4)                  # rfb on Metal2, beside the gnd line on the axis
+LO_LINES = {"p": (13.1, 13.7), "n": (11.9, 12.5)}
+OUT_LINES = {"n": (23.05, 23.55), "p": (24.05, 24.55)}
+EMITTER_BAR = (18.1, 18.9)
+TAIL_X, TAIL_Y = C2 + 10.0, 4.0
+TAIL_BAR = (2.1, 2.7)                 # drain bar on Metal2
+SPINE_X = TAIL_X + 6.9               # gnd on Metal3, over the tail's substrate tie
+VBN_X = TAIL_X + 8.6
+LANE_X = {"n": 124.0, "p": 128.0}    # IF1 TopMetal2 verticals
+LANE_Y = {"p": 8.0, "n": 4.0}
+RIGHT_EDGE = 132.0
+VCC_Y, VQ_Y, GND_TOP = (49.0, 49.8), (36.2, 36.8), (47.0, 48.0)
+LEFT_EDGE = -48.0
+
+
+def crossing(sign, column, offset):
+    """x of the line that leaves this side and of the one that arrives from the other. The two sides' lines
+    share the column side by side, the one place where the cells' own wiring departs from the mirror."""
+    return column - offset * sign, column + offset * sign
+
+
+def draw_side(sign):
+    side = Side(sign)
+    ends = {}
+
+    # RF pairs: bases to the rfb lane, emitters to their degeneration resistors
+    pairs = {column: side.npn(column, PAIR_Y, 2) for column in (C1, C2)}
+    for column, (base, collector, emitter, ring) in pairs.items():
+        side.box("M1", column - 0.4, RF_LANE[0], column + 0.4, base.top)
+        side.via(column - 0.4, RF_LANE[0], column + 0.4, RF_LANE[1], "M1", "M2")
+        for strip in ring:
+            side.box("M1", strip.left, 0, strip.right, strip.top)
+        bottom, top_contact = side.resistor(2, 0.76, column + 5.6, 4.4)
+        side.box("M2", column + 1.5, 5.2, column + 7.5, 5.6)
+        side.via(top_contact.left + 0.1, top_contact.bottom, top_contact.right - 0.1, top_contact.top, "M1", "M2")
+        ends[column] = bottom
+    side.box("M2", -1.0, RF_LANE[0], C2 + 0.4, RF_LANE[1])
+
+    # Switching quad: q1 q2 over C1, q3 q4 over C2
+    quad = [side.npn(x, QUAD_Y, 1) for x in (C1 - 3.3, C1 + 3.3, C2 - 3.3, C2 + 3.3)]
+    for x in (C1, C1 + 6.6, C2):
+        side.box("M1", x - 0.55, QUAD_Y - 3.11, x + 0.55, QUAD_Y + 3.56)
+    for number, (base, collector, emitter, ring) in enumerate(quad):
+        x = base.center().x
+        lo = LO_LINES["p" if number in (0, 2) else "n"]
+        out = OUT_LINES["p" if number in (0, 3) else "n"]
+        side.box("M1", x - 0.4, lo[0], x + 0.4, base.top)
+        side.via(x - 0.4, lo[0], x + 0.4, lo[1], "M1", "M2")
+        side.box("M1", x - 0.4, collector.bottom, x + 0.4, out[1])
+        side.via(x - 0.4, out[0], x + 0.4, out[1], "M1", "M2")
+    for column in (C1, C2):
+        side.box("M2", column - 3.3, EMITTER_BAR[0], column + 3.3, EMITTER_BAR[1])
+
+    # Emitter pairs: this cell's xq5 straight up, the crossing lines in column C2
+    side.via(C1 - 0.4, pairs[C1][1].bottom, C1 + 0.4, pairs[C1][1].top, "M1", "M3")
+    side.box("M3", C1 - 0.4, pairs[C1][1].bottom, C1 + 0.4, EMITTER_BAR[1])
+    side.via(C1 - 0.4, EMITTER_BAR[0], C1 + 0.4, EMITTER_BAR[1], "M2", "M3")
+    leaving, _ = crossing(sign, C2, 1.2)
+    collector = pairs[C2][1]
+    side.via(leaving - 0.4, collector.bottom, leaving + 0.4, collector.top, "M1", "M3")
+    side.box("M3", leaving - 0.4, -EMITTER_BAR[1], leaving + 0.4, collector.top)
+    side.via(leaving - 0.4, -EMITTER_BAR[1], leaving + 0.4, -EMITTER_BAR[0], "M2", "M3")
+
+    # Tail, its drains on a bar near the axis, its gate out to the vbn line, its sources to a substrate tie
+    drain, gate, source = side.nmos(150, 4, TAIL_X, TAIL_Y, VBN_X + 0.4)
+    side.box("M2", C2 + 5.7, TAIL_BAR[0], drain.right, TAIL_BAR[1])
+    side.via(VBN_X - 0.4, gate.bottom, VBN_X + 0.4, gate.top, "M1", "M3")
+    side.box("M3", VBN_X - 0.4, 0, VBN_X + 0.4, gate.top)
+    tie = side.ptap(SPINE_X - 0.5, TAIL_Y + 1.0, 36.0)
+    side.box("M1", tie.left, tie.bottom, tie.right, source.top)
+    side.box("M1", source.right, source.bottom, tie.right, source.top)
+    side.via(tie.left, tie.bottom + 0.5, tie.right, tie.top - 0.5, "M1", "M3")
+    side.box("M3", SPINE_X - 0.4, 0, SPINE_X + 0.4, GND_TOP[1])
+    side.via(SPINE_X - 0.4, GND_TOP[0], SPINE_X + 0.4, GND_TOP[1], "M3", "M5")
+
+    # Degeneration to the tails: C1's to this side's tail on Metal4, C2's (the other cell's) across the axis
+    own = ends[C1]
+    side.via(own.left + 0.1, own.bottom, own.right - 0.1, own.top, "M1", "M4")
+    middle = own.center().x
+    side.box("M4", middle - 0.4, TAIL_BAR[0], middle + 0.4, own.top)
+    side.box("M4", middle - 0.4, TAIL_BAR[0], TAIL_X - 0.6, TAIL_BAR[1])
+    side.via(TAIL_X - 1.4, TAIL_BAR[0], TAIL_X - 0.6, TAIL_BAR[1], "M2", "M4")
+    leaving, arriving = crossing(sign, C2 + 6.6, 0.6)
+    other = ends[C2]
+    side.via(leaving - 0.3, other.bottom, leaving + 0.3, other.top, "M1", "M3")
+    side.box("M3", leaving - 0.3, -TAIL_BAR[1], leaving + 0.3, other.top)
+    side.via(leaving - 0.3, -TAIL_BAR[1], leaving + 0.3, -TAIL_BAR[0], "M2", "M3")
+
+    # Quad rings to the gnd spine
+    ring = quad[3][3][1]
+    side.via(ring.left, EMITTER_BAR[0], ring.right, EMITTER_BAR[1], "M1", "M3")
+    side.box("M3", ring.left, EMITTER_BAR[0], SPINE_X + 0.4, EMITTER_BAR[1])
+
+    # Loads: resistors above the quad, vcc line, capacitors above it
+    for column, polarity in ((C1, "p"), (C2, "n")):
+        low, high = side.resistor(4, 7.2, column - 2.0, 26.0)
+        out = OUT_LINES[polarity]
+        side.box("M1", column - 0.4, out[0], column + 0.4, low.top)
+        side.via(column - 0.4, out[0], column + 0.4, out[1], "M1", "M2")
+        side.box("M1", column - 0.4, high.bottom, column + 0.4, 35.3)
+        side.via(column - 0.4, 34.7, column + 0.4, 35.3, "M1", "M2")
+        plate = side.mim(9, column - 4.5, 36.8)
+        side.tab(plate, column + 3.0, 34.9, "M4")
+        side.box("M4", column + 2.6, out[0], column + 3.4, 35.25)
+        side.via(column + 2.6, out[0], column + 3.4, out[1], "M2", "M4")
+        side.box("M5", column - 5.1, plate.top + 0.6, column + 5.1, GND_TOP[1])
+    side.box("M2", 81.0, 34.7, C2 + 2.2, 35.3)
+    side.box("M3", 81.0, 34.7, 81.8, VCC_Y[1])
+    side.via(81.0, 34.7, 81.8, 35.3, "M2", "M3")
+    side.box("M5", 78.4, GND_TOP[0], SPINE_X + 0.4, GND_TOP[1])
+
+    # IF1 outputs: Metal4 over the tail, then TopMetal2 lanes to the right edge
+    for polarity, turn in (("n", 19.0), ("p", 27.0)):
+        low, high = OUT_LINES[polarity]
+        x = LANE_X[polarity]
+        side.box("M2", C1 - 3.7, low, C2 + 5.4, high)
+        side.via(C2 + 4.6, low, C2 + 5.4, high, "M2", "M4")
+        side.box("M4", C2 + 4.6, low, x + 0.4, high)
+        side.box("M4", x - 0.4, min(turn, low), x + 0.4, max(turn, high))
+        side.via(x - 1.0, turn - 1.0, x + 1.0, turn + 1.0, "M4", "TM2")
+        side.box("TM2", x - 1.0, LANE_Y[polarity] - 1.0, x + 1.0, turn + 1.0)
+        side.box("TM2", x - 1.0, LANE_Y[polarity] - 1.0, RIGHT_EDGE, LANE_Y[polarity] + 1.0)
+
+    # LO couplers left of the quad, each with its bias resistor in the gap between them
+    couplers = {"n": side.mim(18, 33.4, 15.6), "p": side.mim(18, 58.6, 15.6)}
+    for polarity, tab_x, resistor_x in (("n", 50.75, 53.0), ("p", 58.95, 56.0)):
+        low, high = LO_LINES[polarity]
+        side.box("M5", tab_x - 0.75, low, tab_x + 0.75, couplers[polarity].bottom)
+        side.via(tab_x - 0.75, low, tab_x + 0.75, high, "M2", "M5")
+        end, supply = side.resistor(1, 7.5, resistor_x, 14.3)
+        side.box("M1", end.left, low, end.right, end.top)
+        side.via(end.left, low, end.right, high, "M1", "M2")
+        side.box("M1", supply.center().x - 0.2, supply.bottom, supply.center().x + 0.2, VQ_Y[1])
+        side.via(supply.center().x - 0.2, VQ_Y[0], supply.center().x + 0.2, VQ_Y[1], "M1", "M2")
+    side.box("M2", 50.0, LO_LINES["n"][0], C2 + 3.7, LO_LINES["n"][1])
+    side.box("M2", 56.0, LO_LINES["p"][0], C2 - 2.9, LO_LINES["p"][1])
+    side.box("M2", LEFT_EDGE + 2.0, VQ_Y[0], 57.0, VQ_Y[1])
+
+    # RF coupler on the left, its bias resistor beside it
+    coupler = side.mim(26, 2.4, 2.6)
+    side.box("M5", 26.0, RF_LANE[0], 27.5, coupler.bottom)
+    side.via(26.0, RF_LANE[0], 27.5, RF_LANE[1], "M2", "M5")
+    end, supply = side.resistor(1, 7.5, -1.0, 1.8)
+    side.box("M1", end.left, RF_LANE[0], end.right, end.top)
+    side.via(end.left, RF_LANE[0], end.right, RF_LANE[1], "M1", "M2")
+    side.via(supply.left, supply.bottom, supply.right, supply.top, "M1", "M3")
+
+    # gnd fences: between the RF and LO couplers, under the LO lines, and between the LO couplers and the loads
+    side.via(30.0, 2.0, 31.7, 38.0, "M3", "TM1")
+    side.box("M3", 30.6, 0, 31.2, 2.0)
+    side.box("M2", 30.0, 6.2, C1 - 5.0, 6.8)
+    side.via(30.0, 6.2, 31.7, 6.8, "M2", "M3")
+    side.via(78.4, 15.0, 80.1, GND_TOP[1], "M3", "TM1")
+
+    # vcc along the outer edge
+    side.box("M3", LEFT_EDGE, VCC_Y[0], 81.8, VCC_Y[1])
+    return couplers, coupler
+
+
+couplers = {sign: draw_side(sign) for sign in (1, -1)}
+
+
+# Bias legs on the left, vrf above the axis and vq below: each a resistor from vcc, a sink and a decoupling
+# capacitor whose top plate meets the sink's drain on a Metal2 line at its left. The vrf line reaches both RF
+# bias resistors on Metal3 across the axis; vq joins the LO bias lines along the outer edges.
+def bias_leg(sign, length):
+    side = Side(sign)
+    plate = side.mim(30, -33.0, 3.0)
+    drain, gate, source = side.nmos(20, 4, -42.0, 3.5, -35.2)
+    side.via(-36.0, gate.bottom, -35.2, gate.top, "M1", "M4")
+    side.box("M4", -36.0, 0, -35.2, gate.top)
+    side.box("M2", drain.left, drain.bottom, -34.0, drain.top)
+    side.box("M2", -34.7, drain.bottom, -34.0, 21.7)
+    side.tab(plate, -34.8, 20.85, "M2")
+
+    # Sink source and capacitor bottom plate to a substrate tie, and the tie to the gnd line on the axis
+    tie = side.ptap(-44.0, 2.5, 6.0)
+    side.box("M1", tie.left, 0, tie.right, source.top)
+    side.box("M1", tie.left, source.bottom, source.right, source.top)
+    side.box("M5", -43.8, 7.0, plate.left - 0.6, 8.5)
+    side.via(-43.8, 7.0, -43.2, 8.5, "M1", "M5")
+
+    # Resistor drawn along x above the capacitor, one end up to the vcc line
+    left, right = side.resistor(2, length, -1.0, 40.5, 1)
+    supply = left if sign > 0 else right
+    side.box("M1", supply.left, supply.bottom, supply.right, VCC_Y[1])
+    side.via(supply.left, VCC_Y[0], supply.right, VCC_Y[1], "M1", "M3")
+    return plate, right if sign > 0 else left
+
+
+vrf_plate, vrf_end = bias_leg(1, 38.0)
+vq_plate, vq_end = bias_leg(-1, 15.1)
+upper, lower = Side(1), Side(-1)
+
+# vrf: the resistor, the capacitor's right-hand tab and both RF bias resistors on one Metal3 line
+upper.via(vrf_end.left, vrf_end.bottom + 0.1, vrf_end.right, vrf_end.top - 0.1, "M1", "M3")
+upper.box("M3", -0.9, -9.73, -0.1, vrf_end.top - 0.1)
+upper.tab(vrf_plate, -0.5, 14.85, "M3")
+
+# vq: the resistor down to the vq line, the capacitor out to the left edge, and the left edge up both sides
+lower.box("M1", vq_end.left, VQ_Y[0], vq_end.right, vq_end.top)
+lower.via(vq_end.left, VQ_Y[0], vq_end.right, VQ_Y[1], "M1", "M2")
+lower.box("M2", LEFT_EDGE + 2.0, 20.4, -34.7, 21.0)
+lower.via(LEFT_EDGE + 2.0, 20.4, LEFT_EDGE + 2.8, 21.0, "M2", "M3")
+upper.box("M3", LEFT_EDGE + 2.0, -VQ_Y[1], LEFT_EDGE + 2.8, VQ_Y[1])
+for side in (upper, lower):
+    side.via(LEFT_EDGE + 2.0, VQ_Y[0], LEFT_EDGE + 2.8, VQ_Y[1], "M2", "M3")
+
+# vcc joins the two sides at the left edge
+upper.box("M3", LEFT_EDGE, -VCC_Y[1], LEFT_EDGE + 0.8, VCC_Y[1])
+
+# Axis: gnd on Metal2 and vbn on Metal4, with the cuts where the two sides' lines meet
+upper.box("M2", -44.0, -0.35, 123.0, 0.35)
+upper.box("M4", -36.0, -0.3, VBN_X + 0.4, 0.3)
+for x in (-43.5, C1 - 3.825, C1 + 3.825, C2 - 3.825, C2 + 3.825):
+    upper.box("V1", x - 0.095, -0.095, x + 0.095, 0.095)
+for x in (30.9, SPINE_X):
+    upper.box("V2", x - 0.095, -0.095, x + 0.095, 0.095)
+upper.box("V3", VBN_X - 0.095, -0.095, VBN_X + 0.095, 0.095)
+upper.via(121.0, -1.0, 123.0, 1.0, "M2", "TM2")
+upper.box("TM2", 121.0, -1.0, RIGHT_EDGE, 1.0)
+
+# Ports: the lower side is the upper one mirrored with RF and IF1 polarities exchanged
+label("gnd", "TM2", RIGHT_EDGE - 1.0, 0)
+label("vbn", "M4", VBN_X, 0)
+label("vcc", "M3", 0, VCC_Y[0] + 0.4)
+for sign, rf, outputs, lo in ((1, "rf_p", ("if1i_p", "if1i_n"), "loi"), (-1, "rf_n", ("if1q_n", "if1q_p"), "loq")):
+    rf_coupler = couplers[sign][1]
+    label(rf, "TM1", rf_coupler.center().x, sign * rf_coupler.center().y)
+    for name, polarity in zip(outputs, ("p", "n")):
+        label(name, "TM2", RIGHT_EDGE - 1.0, sign * LANE_Y[polarity])
+    for polarity, plate in couplers[sign][0].items():
+        label(f"{lo}_{polarity}", "TM1", plate.center().x, sign * plate.center().y)
+
+layout.write(output)
