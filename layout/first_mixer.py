@@ -372,16 +372,19 @@ upper.box("V3", VBN_X - 0.095, -0.095, VBN_X + 0.095, 0.095)
 upper.via(121.0, -1.0, 123.0, 1.0, "M2", "TM2")
 upper.box("TM2", 121.0, -1.0, RIGHT_EDGE, 1.0)
 
-# Ports: the lower side is the upper one mirrored with RF and IF1 polarities exchanged
+# Ports. The lower side's RF and IF1 names are exchanged against the upper side's, its LO names are not.
+PORTS = {1: {"rf": "rf_p", "if1": ("if1i_p", "if1i_n"), "lo": ("loi_p", "loi_n")},
+         -1: {"rf": "rf_n", "if1": ("if1q_n", "if1q_p"), "lo": ("loq_p", "loq_n")}}
 label("gnd", "TM2", RIGHT_EDGE - 1.0, 0)
 label("vbn", "M4", VBN_X, 0)
 label("vcc", "M3", 0, VCC_Y[0] + 0.4)
-for sign, rf, outputs, lo in ((1, "rf_p", ("if1i_p", "if1i_n"), "loi"), (-1, "rf_n", ("if1q_n", "if1q_p"), "loq")):
-    rf_coupler = couplers[sign][1]
-    label(rf, "TM1", rf_coupler.center().x, sign * rf_coupler.center().y)
-    for name, polarity in zip(outputs, ("p", "n")):
+for sign, names in PORTS.items():
+    lo_couplers, rf_coupler = couplers[sign]
+    label(names["rf"], "TM1", rf_coupler.center().x, sign * rf_coupler.center().y)
+    for name, polarity in zip(names["if1"], ("p", "n")):
         label(name, "TM2", RIGHT_EDGE - 1.0, sign * LANE_Y[polarity])
-    for polarity, plate in couplers[sign][0].items():
-        label(f"{lo}_{polarity}", "TM1", plate.center().x, sign * plate.center().y)
+    for name, polarity in zip(names["lo"], ("p", "n")):
+        plate = lo_couplers[polarity]
+        label(name, "TM1", plate.center().x, sign * plate.center().y)
 
 layout.write(output)
