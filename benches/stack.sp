@@ -52,9 +52,9 @@ xdut vcc 0 vdig rf_p rf_n lo1_p lo1_n lo2_p lo2_n iref if_p if_n test_en sel_i s
 
 .control
 * Gilbert stacks and the outputs their quads drive. Each name ends in the
-* separator of its nets: the drawn second mixer is simulated flat from its
-* extraction, where xii/em_p becomes xii_em_p.
-set stacks = ( xmix1.xcelli. xmix1.xcellq. xmix2.xii_ xmix2.xqq_ xmix2.xiq_ xmix2.xqi_ )
+* separator of its nets: the drawn mixers are simulated flat from their
+* extractions, where xii/em_p becomes xii_em_p.
+set stacks = ( xmix1.xcelli_ xmix1.xcellq_ xmix2.xii_ xmix2.xqq_ xmix2.xiq_ xmix2.xqi_ )
 set stack_outputs = ( if1i if1q if2i if2i if2q if2q )
 
 * LO limiters and their follower outputs
