@@ -6,7 +6,9 @@ xq1 col_n in_p tail gnd npn13G2 Nx=1 $ 0.65 mA each side, near peak fT for one e
 xq2 col_p in_n tail gnd npn13G2 Nx=1
 xr1 vcc col_p gnd rppd w=4u l=6.3u b=0 $ 427 ohm, 0.56 V limited swing for 0.3 V at the quads
 xr2 vcc col_n gnd rppd w=4u l=6.3u b=0
-xmt tail vbn gnd gnd sg13_hv_nmos w=130u l=1u ng=26 ad=22.1p as=23.8p pd=161.2u ps=173.6u $ 13 units, 1.3 mA
+* Tail and sinks are drawn as four wide fingers, because the extracted netlist of
+* every chip run carries each finger (66 a limiter as first written).
+xmt tail vbn gnd gnd sg13_hv_nmos w=130u l=1u ng=4 ad=24.7p as=34.45p pd=131.52u ps=197.12u $ 13 units, 1.3 mA
 
 * The EF collectors sit 0.2 V under vcc. Their Vce is the limited swing plus
 * one Vbe, which reached vce_max at 27 C with the collectors on vcc.
@@ -14,12 +16,8 @@ xrf vcc follower_supply gnd rppd w=8u l=2.8u b=0 $ 100 ohm, 0.2 V at 2 mA
 xcf follower_supply gnd cap_cmim w=26u l=26u $ 1 pF, the pair's currents cancel at the LO but not at 2fLO
 xq3 follower_supply col_p out_p gnd npn13G2 Nx=1 $ EF at 1 mA
 xq4 follower_supply col_n out_n gnd npn13G2 Nx=1
-xm3 out_p vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=20 ad=17p as=18.7p pd=124u ps=136.4u $ 10 units, slews 45 fF at 5.4 GHz
-xm4 out_n vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=20 ad=17p as=18.7p pd=124u ps=136.4u
-
-xw1 col_p gnd cparasitic c=5f
-xw2 col_n gnd cparasitic c=5f
-xw3 tail gnd cparasitic c=4f
+xm3 out_p vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=4 ad=19p as=26.5p pd=101.52u ps=152.12u $ 10 units, slews 45 fF at 5.4 GHz
+xm4 out_n vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=4 ad=19p as=26.5p pd=101.52u ps=152.12u
 .ends lo1_limiter
 
 .subckt lo1_quadrature vcc gnd vbn lo_p lo_n i_p i_n q_p q_n
@@ -61,19 +59,4 @@ xc24 mid0 ph270 cap_cmim w=11.7u l=11.7u
 * Limiters, ph90 lags ph0
 xlimi vcc gnd vbn ph0 ph180 i_p i_n lo1_limiter
 xlimq vcc gnd vbn ph90 ph270 q_p q_n lo1_limiter
-
-xw1 in0 gnd cparasitic c=10f $ pad to ring
-xw2 in180 gnd cparasitic c=10f
-xw3 mid0 gnd cparasitic c=3f
-xw4 mid90 gnd cparasitic c=3f
-xw5 mid180 gnd cparasitic c=3f
-xw6 mid270 gnd cparasitic c=3f
-xw7 ph0 gnd cparasitic c=5f
-xw8 ph90 gnd cparasitic c=5f
-xw9 ph180 gnd cparasitic c=5f
-xw10 ph270 gnd cparasitic c=5f
-xw11 i_p gnd cparasitic c=20f $ run to the first_mixer quads
-xw12 i_n gnd cparasitic c=20f
-xw13 q_p gnd cparasitic c=20f
-xw14 q_n gnd cparasitic c=20f
 .ends lo1_quadrature
