@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 KLAYOUT ?= klayout
-LAYOUTS := second_mixer polyphase
+LAYOUTS := second_mixer polyphase lo1_quadrature
 
 .PHONY: all chain flow rtl layout pictures capacitances crossings convergence model-arguments sweeps plots unit test clean
 
@@ -33,6 +33,8 @@ capacitances: layout
 	$(SIGNOFF) extract signoff/polyphase.toml polyphase
 	$(PYTHON) tools/node_capacitance.py build/extracted/second_mixer.spice 'if1*' 'if2*' --cross if1i if1q --cross ii qq --cross ii qi --cross iq qq --cross iq qi
 	$(PYTHON) tools/node_capacitance.py build/extracted/polyphase.spice 'in_*' 's1_*' 's2_*' 'out_*'
+	$(SIGNOFF) extract signoff/lo1_quadrature.toml lo1_quadrature
+	$(PYTHON) tools/node_capacitance.py build/extracted/lo1_quadrature.spice 'in[01]*' 'mid*' 'ph*' 'i_*' 'q_*' --cross i q
 
 # The main job: the whole chain at the typical corner
 chain: rtl layout
