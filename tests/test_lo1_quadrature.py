@@ -64,11 +64,12 @@ def test_dead_output_fails(tmp_path):
         lo1_quadrature.figures(tmp_path)
 
 
-def test_missing_or_garbled_run_fails(tmp_path):
-    with pytest.raises(measure.MeasureError, match="no such file"):
-        lo1_quadrature.figures(tmp_path)
-    (tmp_path / "lo1_quadrature.txt").write_text("0 0.1 0 0.2\nnot a number\n")
-    with pytest.raises(measure.MeasureError, match="not a row of numbers"):
+@pytest.mark.parametrize("text, complaint", [(None, "no such file"), ("0 0.1 0 0.2\nnot a number\n", "not a row of numbers"),
+                                             ("0 0.1 0 0.2 0.3\n", "columns"), ("", "no data")])
+def test_missing_or_garbled_run_fails(tmp_path, text, complaint):
+    if text is not None:
+        (tmp_path / "lo1_quadrature.txt").write_text(text)
+    with pytest.raises(measure.MeasureError, match=complaint):
         lo1_quadrature.figures(tmp_path)
 
 
