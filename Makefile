@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 KLAYOUT ?= klayout
-LAYOUTS := first_mixer second_mixer polyphase
+LAYOUTS := lo1_quadrature first_mixer second_mixer polyphase
 
 .PHONY: all setup chain flow rtl layout pictures capacitances crossings convergence model-arguments sweeps plots unit test clean
 
@@ -35,6 +35,8 @@ capacitances: layout
 	$(PYTHON) tools/node_capacitance.py build/extracted/second_mixer.spice 'if1*' 'if2*' --cross if1i if1q --cross ii qq --cross ii qi --cross iq qq --cross iq qi
 	$(PYTHON) tools/node_capacitance.py build/extracted/polyphase.spice 'in_*' 's1_*' 's2_*' 'out_*'
 	$(PYTHON) tools/node_capacitance.py build/extracted/first_mixer.spice 'if1*' 'q[iq]_*' --cross if1i if1q --cross qi qq
+	$(SIGNOFF) extract signoff/lo1_quadrature.toml lo1_quadrature
+	$(PYTHON) tools/node_capacitance.py build/extracted/lo1_quadrature.spice 'in[01]*' 'mid*' 'ph*' 'i_*' 'q_*' --cross i q
 
 # The main job: the whole chain at the typical corner
 chain: rtl layout
