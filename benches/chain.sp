@@ -63,7 +63,7 @@ rusage time
 alterparam frf=5.88e9
 reset
 option reltol=3e-4 method=trap
-tran 10p 500n
+tran 10p 600n
 wrdata image2.txt v(rf_p,rf_n) v(if_p,if_n)
 rusage time
 .endc

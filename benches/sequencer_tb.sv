@@ -3,7 +3,7 @@
 // Self-checking testbench of the test sequencer, with the chip model on the test pin
 module sequencer_tb;
 
-  localparam real ClockPeriod = 20.0;
+  localparam real ClockPeriod = 15.0;
   localparam int WindowCycles = 16;
   localparam int Windows = 3;
   // test_en passes two synchronizer flops and the output register, so the I window

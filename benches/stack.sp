@@ -57,8 +57,9 @@ xdut vcc 0 vdig rf_p rf_n lo1_p lo1_n lo2_p lo2_n iref if_p if_n test_en sel_i s
 set stacks = ( xmix1.xcelli_ xmix1.xcellq_ xmix2.xii_ xmix2.xqq_ xmix2.xiq_ xmix2.xqi_ )
 set stack_outputs = ( if1i if1q if2i if2i if2q if2q )
 
-* LO limiters and their follower outputs
-set limiters = ( xlo1.xlimi xlo1.xlimq xlo2.xlimi xlo2.xlimq )
+* LO limiters and their follower outputs, named as the stacks are: the drawn LO1
+* network is flat, the LO2 network hierarchical
+set limiters = ( xlo1.xlimi_ xlo1.xlimq_ xlo2.xlimi. xlo2.xlimq. )
 set limiter_outputs = ( lo1i lo1q lo2i lo2q )
 
 * Saved nodes
@@ -66,7 +67,7 @@ foreach stack $stacks
   save xdut.{$stack}em_p xdut.{$stack}em_n xdut.{$stack}deg_p xdut.{$stack}deg_n
 end
 foreach limiter $limiters
-  save xdut.{$limiter}.col_p xdut.{$limiter}.col_n xdut.{$limiter}.tail xdut.{$limiter}.follower_supply
+  save xdut.{$limiter}col_p xdut.{$limiter}col_n xdut.{$limiter}tail xdut.{$limiter}follower_supply
 end
 foreach output if1i if1q if2i if2q lo1i lo1q lo2i lo2q
   save xdut.{$output}_p xdut.{$output}_n
@@ -110,11 +111,11 @@ repeat 4
   set limiter = xdut.$limiters[$&k]
   set output = $limiter_outputs[$&k]
   foreach collector col_p col_n
-    let vce = v({$limiter}.$collector) - v({$limiter}.tail)
+    let vce = v({$limiter}$collector) - v({$limiter}tail)
     let lo_vce_max_v = lo_vce_max_v + (vecmax(vce) gt lo_vce_max_v) * (vecmax(vce) - lo_vce_max_v)
   end
   foreach side p n
-    let vce = v({$limiter}.follower_supply) - v(xdut.{$output}_$side)
+    let vce = v({$limiter}follower_supply) - v(xdut.{$output}_$side)
     let lo_vce_max_v = lo_vce_max_v + (vecmax(vce) gt lo_vce_max_v) * (vecmax(vce) - lo_vce_max_v)
   end
 end

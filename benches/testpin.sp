@@ -9,7 +9,7 @@ Testpin bench: the whole chain in test mode, the sequencer stepping the mux thro
 .include ../circuits/imagemixer.sp
 
 .param vdd=3.3 vdig=1.2
-.param frf=5.9e9 tclk_period=20n
+.param frf=5.9e9 tclk_period=15n
 * -40 dBm available from 100 ohm is 8.94 mV of differential EMF, half in each leg
 .param rf_emf=4.47m
 * 0 dBm available through 50 ohm in each leg
@@ -38,11 +38,11 @@ rlo2n lo2_src_n lo2_n 50
 rload if_p if_n 1k
 cload if_p if_n 2p
 
-* Tester: 50 MHz clock, test_en at 40 ns, the pin loaded by 10 pF and 100 kohm
+* Tester: 66.7 MHz clock, test_en at 32.5 ns between two clock edges, the pin loaded by 10 pF and 100 kohm
 vdig_seq vdig_seq 0 {vdig}
 vtclk tclk_src 0 pulse(0 {vdig} 10n 150p 150p {tclk_period/2-150p} {tclk_period})
 rtclk tclk_src tclk 50
-vten test_en_src 0 pulse(0 {vdig} 40n 150p 150p 2u 4u)
+vten test_en_src 0 pulse(0 {vdig} 32.5n 150p 150p 2u 4u)
 rten test_en_src test_en 50
 xw1 tclk 0 cparasitic c=200f
 xw2 test_en 0 cparasitic c=200f
@@ -63,13 +63,13 @@ xw3 test_done 0 cparasitic c=200f
 
 xdut vcc 0 vdig rf_p rf_n lo1_p lo1_n lo2_p lo2_n iref if_p if_n test_en sel_i sel_q test_pin imagemixer
 
-* Windows: I 90 to 410 ns, Q 430 to 750 ns, I+Q from 770 ns. The bridges would cut
+* Windows: I 70 to 310 ns, Q 325 to 565 ns, I+Q 580 to 820 ns. The bridges would cut
 * trtol to 1 for the whole circuit, which doubles the time points; xtrtol keeps the
 * default that the other benches use.
 .control
 set xtrtol=7
 save v(test_pin) v(sel_i) v(sel_q) v(xdut.if2i_p) v(xdut.if2i_n) v(xdut.if2q_p) v(xdut.if2q_n)
-tran 5p 980n
+tran 5p 818n
 wrdata balanced.txt v(test_pin) v(sel_i) v(sel_q) v(xdut.if2i_p) v(xdut.if2i_n) v(xdut.if2q_p) v(xdut.if2q_n)
 rusage time
 .endc

@@ -114,7 +114,7 @@ def test_wrdata_garbled_fails(tmp_path):
         measure.read_wrdata(tmp_path / "absent.txt", ["rf", "out"])
 
 
-def chain_run(folder, name, frequency, rf_amplitude, if_amplitude, stop=500e-9, settling=0.0):
+def chain_run(folder, name, frequency, rf_amplitude, if_amplitude, stop=600e-9, settling=0.0):
     time = uneven_time(stop, 10e-12, seed=len(name))
     rf = rf_amplitude * np.cos(2 * math.pi * frequency * time) + 0.02 * np.cos(2 * math.pi * 5.4e9 * time)
     out = if_amplitude * np.sin(2 * math.pi * 10e6 * time) + 0.01 * np.cos(2 * math.pi * 990e6 * time)
@@ -142,12 +142,12 @@ def test_chain_missing_run_fails(tmp_path):
 
 def test_second_image_read_after_its_settling(tmp_path):
     # A 20 mV residue decaying with 70 ns would read the second image near 30 dB from 150 ns; from
-    # 400 ns it is down to 65 uV against the 0.632 mV tone
+    # 500 ns it is down to 16 uV against the 0.632 mV tone
     chain_run(tmp_path, "desired", 5.9e9, 8.94e-3, 40e-3, stop=250e-9)
     chain_run(tmp_path, "image1", 4.9e9, 8.94e-3, 0.4e-3, stop=300e-9)
     chain_run(tmp_path, "image2", 5.88e9, 4.47e-3, 0.632e-3, settling=20e-3)
-    assert measure.chain_figures(tmp_path)["irr2_db"] == pytest.approx(30.0, abs=1.0)
-    chain_run(tmp_path, "image2", 5.88e9, 4.47e-3, 0.632e-3, stop=300e-9)
+    assert measure.chain_figures(tmp_path)["irr2_db"] == pytest.approx(30.0, abs=0.3)
+    chain_run(tmp_path, "image2", 5.88e9, 4.47e-3, 0.632e-3, stop=500e-9)
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.chain_figures(tmp_path)
 

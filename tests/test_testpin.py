@@ -15,12 +15,12 @@ VDIG = 1.2
 
 
 def write_case(folder, name, gain_q=0.8, phase_q_deg=-95.0, pin_q_error=1.0, select_late=0.0):
-    time = np.arange(0, 980e-9, 50e-12)
+    time = np.arange(0, 818e-9, 50e-12)
     omega = 2 * math.pi * 10e6
     path_i = 20e-3 * np.cos(omega * time)
     path_q = 20e-3 * gain_q * np.cos(omega * time + math.radians(phase_q_deg))
-    sel_i = np.where(((time > 90e-9 + select_late) & (time < 410e-9)) | (time > 770e-9), VDIG, 0.0)
-    sel_q = np.where(((time > 430e-9) & (time < 750e-9)) | (time > 770e-9), VDIG, 0.0)
+    sel_i = np.where(((time > 70e-9 + select_late) & (time < 310e-9)) | (time > 580e-9), VDIG, 0.0)
+    sel_q = np.where(((time > 325e-9) & (time < 565e-9)) | (time > 580e-9), VDIG, 0.0)
     # the pin sees half of each tap (the p side), through a node scale of 0.4
     tap_i, tap_q = path_i / 2, path_q / 2
     pin = 1.47 + 0.4 * np.where(sel_i > 0, tap_i, 0) / 2 + 0.4 * pin_q_error * np.where(sel_q > 0, tap_q, 0) / 2
@@ -58,7 +58,7 @@ def test_worse_case_is_reported(tmp_path):
 
 
 def test_reading_outside_its_window_fails(tmp_path):
-    write_case(tmp_path, "balanced", select_late=250e-9)
+    write_case(tmp_path, "balanced", select_late=150e-9)
     with pytest.raises(measure.MeasureError, match="sel_i"):
         testpin.split(tmp_path, "balanced", VDIG)
 

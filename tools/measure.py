@@ -130,11 +130,12 @@ IF = 10e6
 # first-image residue, 0.13 % of the desired tone, wants 200 ns, the kit-wide reltol and a 5 ps cap
 # under the trapezoidal rule, which reads it within 0.7 dB of gear at 3 ps at every corner (gear at
 # 5 ps read it up to 5 dB off either way). The second image's residue rides on the slowest mode of
-# the loaded polyphase (about 70 ns), which the onset of its own tone excites, so that run is read
-# from 400 ns. Every run takes the trapezoidal rule, which costs about half of gear's CPU a step.
+# the loaded polyphase (about 75 ns at ss_cold), which the onset of its own tone excites. Read from
+# 400 ns it was 1.0 dB optimistic at ss_cold against the 800 ns reference, so it is read from 500 ns.
+# Every run takes the trapezoidal rule, which costs about half of gear's CPU a step.
 RUNS = {"desired": (5.9e9, (150e-9, 250e-9), "3e-4", "10p", "trap"),
         "image1": (4.9e9, (200e-9, 300e-9), "1e-4", "5p", "trap"),
-        "image2": (5.88e9, (400e-9, 500e-9), "3e-4", "10p", "trap")}
+        "image2": (5.88e9, (500e-9, 600e-9), "3e-4", "10p", "trap")}
 
 
 def cpu_seconds(log):

@@ -12,12 +12,14 @@ import decks  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# Each reading is one 10 MHz period: the I and Q readings end 5 ns before the mux next
-# switches, the I+Q reading ends where the run stops. The direct paths are read over the
-# 600 ns that the readings span.
-WINDOWS = {"i": (305e-9, 405e-9), "q": (645e-9, 745e-9), "sum": (875e-9, 975e-9)}
+# Each reading is one 10 MHz period that ends 2.5 ns before the mux next switches, 137.5 ns
+# after the switch into it. At 95 ns (an 80 MHz clock) the I reading, 130 ns after test_en,
+# was 0.45 % off the Q and sum readings and read the phase split 0.47 degree off.
+# The direct paths are read over the last 500 ns, which hold all of the Q and sum readings.
+WINDOWS = {"i": (207.5e-9, 307.5e-9), "q": (462.5e-9, 562.5e-9), "sum": (717.5e-9, 817.5e-9)}
+STOP = 818e-9
 SELECTS = {"i": (1, 0), "q": (0, 1), "sum": (1, 1)}
-DIRECT = (375e-9, 975e-9)
+DIRECT = (317.5e-9, 817.5e-9)
 TONES = [10e6, 490e6, 500e6, 5.4e9, 5.9e9]
 COLUMNS = ["pin", "sel_i", "sel_q", "if2i_p", "if2i_n", "if2q_p", "if2q_n"]
 # A kit resistor and capacitor across if2q take about 0.9 dB and 3 degrees off the Q path
@@ -101,7 +103,7 @@ def main():
         lines = circuit
         if case == "skewed":
             lines = [f'.include "{skewed_top(folder)}"'] + [re.sub(r" imagemixer$", " imagemixer_skewed", line) for line in circuit]
-        control = ["set xtrtol=7", *decks.TRANSIENT_OPTIONS, f"save {saved}", f"tran {decks.TRANSIENT_STEP} 980n",
+        control = ["set xtrtol=7", *decks.TRANSIENT_OPTIONS, f"save {saved}", f"tran {decks.TRANSIENT_STEP} {STOP * 1e9:g}n",
                    f"wrdata {case}.txt {saved}", "rusage time"]
         runs.append(decks.write(folder, case, f"Testpin bench, {case}", lines, control, kit=[cells]))
     _, cpu = decks.run_all(runs)

@@ -1,8 +1,8 @@
-# Test sequencer, tclk at 50 MHz from the tester
+# Test sequencer, tclk at 66.7 MHz from the tester
 current_design sequencer
 
 # The platform reads synthesis's target from a line that sets clk_period
-set clk_period 20.0
+set clk_period 15.0
 create_clock -name tclk -period $clk_period [get_ports tclk]
 set_clock_uncertainty -setup 0.2 [get_clocks tclk]
 set_clock_uncertainty -hold 0.05 [get_clocks tclk]
