@@ -296,6 +296,56 @@ input, which the stage before drives, and its top plate on the stage output, so 
 high-impedance outputs carry no bottom plate; the schematic lists the MIM pins in that
 order for LVS.
 
+Drawing the LO1 quadrature network
+----------------------------------
+
+Each phase of both rings is one slice (its first-ring rsil and MIM, its second-ring rsil and
+the second-ring MIM of the phase before), drawn once and placed four times, so every rsil and
+MIM has the same shape, orientation and neighbours. The in and ph nodes leave each slice on
+stubs that cross the whole of their channel, which closes the ring with no short link.
+
+The first DRC run failed V1.a, V1.b, M2.c1 and V4.b1. The follower-collector risers overlapped
+the supply resistor's terminal vias, the load jumper stopped short of its terminal's via row,
+and via arrays of 4 x 4 or more need 0.29 um spacing. The riser now joins through Metal1 only,
+the jumper spans the whole terminal, and the via pitch is 0.5 um.
+
+In the first extraction the ph nodes spread 0.93 fF to ground, from side-by-side coupling of
+the limiter stubs and the ring stubs at unequal distances. Moving the limiters 1 um out left
+0.91 fF. Grounded Metal4 guards beside every stub in both channels brought the spread to
+0.38 fF, well inside the 1 fF that turns a phase by about 0.28 degree.
+
+The block's own quadrature error at the limiter outputs, loaded by the first mixer's quad
+inputs (`signoff run signoff/lo1_quadrature.toml`, commit 73c516f), is -0.107 degree at tt,
+-0.077 at ss_cold and -0.167 at ff_hot. The schematic without wire loads read -0.27 degree at
+tt, and with symmetric loads equal to the extracted ones -0.03 degree. Single-node loads on the
+schematic moved it by 0.06 degree per fF on a ph node and 0.006 degree per fF on a mid node,
+which rules out the remaining spreads as the cause of the last 0.1 degree; that part is not
+traced. It takes 0.1 degree of the row's 0.5.
+
+Magic extracts no inductance. Each LO1 output runs 13.4 um of Metal2 and 49.4 um of Metal3
+lane to the block edge, 63 um or about 63 pH at 1 nH/mm. Into about 55 fF (the quad input and
+the lane) from the follower's 26 ohm, w^2 LC is about 0.004, so the amplitude at the mixer
+rises by about 0.4 % and the phase moves by about 0.01 degree, by hand. The four lanes are
+mirror images of equal length, so the shift is common to I and Q. The first mixer's own LO
+lines are 40 and 55 um, 1.3 and 1.8 ohm at 5.4 GHz, the same in both cells.
+
+Drawing the first mixer
+-----------------------
+
+The Q cell is the I cell mirrored about the RF axis, and the four RF-pair transistors stand in
+a 2 x 2 array across it, each cell's pair on a diagonal, so both pairs share one centroid. The
+Q side has its RF and IF1 polarities exchanged against the I side, so it still converts with
+the same sign and its IF1 lanes leave on TopMetal2 in the order that the drawn second mixer
+takes them.
+
+The block bench first drove the quads from a 0.45 V source, which put 0.42 V on the quad bases,
+because the 0.5 pF couplers hardly divide. A 0.325 V source gives the 0.300 V that the LO1
+limiters deliver. With one LO phase into both cells, the pair's own split allows 80.4 dB of
+first-image rejection at tt, 79.7 dB at ss_cold and 80.1 dB at ff_hot (`signoff run
+signoff/first_mixer.toml`, commit 5ed2e3d). The IF1 nets of I and Q agree to 0.01 fF and the
+quad bases to 0.03 fF; the largest I/Q difference is 0.15 fF at the crossing of the emitter
+lines.
+
 Convergence study of the chain bench
 ------------------------------------
 

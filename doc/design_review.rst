@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by reading it against the
 specification and the model cards and by working concrete cases through it.
 A second reading added cases 12 and 13, and a reading of the first cut with its
-CI runs and waveforms added cases 14 to 18. The table keeps each fault found, what
+CI runs and waveforms added cases 14 to 18. The review of the signed-off design added
+cases 20 to 26, its findings 17 to 23. The table keeps each fault found, what
 was changed, and the test or run that now covers it. Where nothing covers a
 case yet, the row says so and the item is on the pending list.
 
@@ -193,3 +194,60 @@ case yet, the row says so and the item is on the pending list.
        the model's first image to 22.6 dB at tt
      - rows model_image1_rejection and model_image2_rejection; fault
        half_ring_capacitor; the model bench for model_agreement
+   * - 20
+     - CI cost depends on the machine, and the front end adds to it
+     - The signed-off commit took 113 CPU-minutes on one 8-core machine and 253 on
+       another, and 108.7 minutes pinned to two cores of the slower one. Every
+       whole-chip run carries the front end, and the extraction turns each MOS
+       gate finger into a device
+     - serious
+     - Second-image runs and iip3 by the trapezoidal rule, the test clock at
+       66.7 MHz, and the drawn blocks' sinks as single fingers. The whole run is
+       held against the signed-off commit on the same machine
+     - both CI runs, bench by bench, in the README; not yet at the 80 % aim
+       (see the CPU section of the README)
+   * - 21
+     - Trim from one reading copies second-stage mismatch into the first image
+     - Balancing the test-mode reading I = g1I gII R_I against Q = g1Q gQI R_Q
+       turns the load and core mismatch into first-stage gain error, 35 to 38 dB
+       on the 38th of 40 samples
+     - serious
+     - A second test state with QQ and IQ on and II and QI off, and the trim set
+       from the ratio of the two readings
+     - not yet covered: the trim mode is not built
+   * - 22
+     - A frozen-LO .noise of the whole chain cannot run
+     - The LO couplers block a DC LO level, .noise evaluates the RF and IF1
+       networks at 10 MHz, and KLU breaks .noise
+     - serious
+     - A stage-by-stage estimate with the LO state set at the quad bases
+     - not yet covered: the noise estimate is not built
+   * - 23
+     - The restaggered polyphase poles sit on the filter's own 45 dB row
+     - Poles near 4.9, 9.6 and 15.2 MHz read 45.0 dB at 10 MHz at ff_hot and
+       43.4 dB at the bcs, -40 C crossing
+     - serious
+     - A stagger chosen over the crossing spread, near 5.1, 9.2 and 14.0 MHz
+     - not yet covered: the filter keeps its 6.5, 10 and 15 MHz poles
+   * - 24
+     - Isolation read from the chain is its own symmetry
+     - The chain's sources and blocks are exactly balanced, so LO and RF leaks
+       read zero apart from layout asymmetry
+     - serious
+     - Isolation rows from the mismatch samples, worst of 40
+     - not yet covered: no isolation row is built
+   * - 25
+     - The model is optimistic at the cold corner
+     - At ss_cold the model read the first image 2.5 to 3.3 dB above the chain
+     - minor
+     - Trace the gap and hold the agreement within 1 dB at ss_cold and at the
+       mismatch condition
+     - not yet covered
+   * - 26
+     - The README's set-up is incomplete on a fresh machine
+     - `make test` needs pytest, numpy, matplotlib and the klayout module, which
+       only .ci/run installed
+     - minor
+     - requirements.txt lists them, and `make test` installs them first through
+       `make setup`
+     - .ci/run calls `make test` in a fresh clone with an empty HOME

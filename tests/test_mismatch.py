@@ -116,3 +116,22 @@ def test_quad_names_follow_the_netlist(tmp_path):
     assert mismatch.quad_names(control, nested) == ["save @q.xmix2.xii.xq1.qnpn13g2[ic] @q.xmix2.xqq.xq4.qnpn13g2[ic]"]
     with pytest.raises(FileNotFoundError):
         mismatch.quad_names(control, tmp_path / "absent.spice")
+
+
+def test_lo1_running_keeps_lo1_through_the_second_stage():
+    control = ["tran 5p 15n", "alterparam lo1_on=0", "alterparam lo2_on=1", "reset", "tran 40p 130n", "rusage time"]
+    assert mismatch.with_lo1_running(control) == ["tran 5p 15n", "alterparam lo2_on=1", "reset", "tran 5p 130n", "rusage time"]
+
+
+def test_lo1_running_refuses_an_unexpected_deck():
+    with pytest.raises(MeasureError, match="second-stage"):
+        mismatch.with_lo1_running(["alterparam lo2_on=1", "tran 40p 130n"])
+    with pytest.raises(MeasureError, match="second-stage"):
+        mismatch.with_lo1_running(["alterparam lo1_on=0", "tran 20p 130n"])
+
+
+def test_lo1_running_applies_to_the_bench_deck():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "mismatch.sp").read_text()
+    control = deck[deck.index(".control") + len(".control"):deck.index(".endc")].strip().splitlines()
+    changed = mismatch.with_lo1_running([line.strip() for line in control])
+    assert "alterparam lo1_on=0" not in changed and "tran 5p 130n" in changed

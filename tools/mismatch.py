@@ -14,7 +14,7 @@ FIRST_WINDOW = (5e-9, 15e-9)
 SECOND_WINDOW = (30e-9, 130e-9)
 FIRST_TONES = [5.4e9, 5.9e9, 500e6, 11.3e9]
 IMAGE_TONES = [5.4e9, 4.9e9, 500e6, 10.3e9]
-SECOND_TONES = [490e6, 500e6, 470e6, 10e6, 20e6, 990e6, 960e6]
+SECOND_TONES = [490e6, 500e6, 470e6, 10e6, 20e6, 990e6, 960e6, 5.4e9]
 PASS_DB = 28
 # A core whose out_p is wired to the other side of its load enters with the opposite sign
 WIRING = {"ii": ("i", 1), "iq": ("i", 1), "qq": ("q", -1), "qi": ("q", 1)}
@@ -95,10 +95,26 @@ def quad_names(control, netlist):
     return control
 
 
-def sample_deck(folder, netlist):
+# The second stage as the model bench measures it: LO1 keeps running, so its feedthrough on the IF1
+# nodes loads the cores as in the chain, at a step that follows 5.4 GHz
+LO1_OFF = "alterparam lo1_on=0"
+SECOND_STAGE_RUN = ("tran 40p 130n", "tran 5p 130n")
+
+
+def with_lo1_running(control):
+    """The control lines with LO1 left on through the second-stage run."""
+    if control.count(LO1_OFF) != 1 or control.count(SECOND_STAGE_RUN[0]) != 1:
+        raise MeasureError("the mismatch deck's second-stage run is not as expected: one LO1 switch-off and one 130 ns run")
+    return [SECOND_STAGE_RUN[1] if line == SECOND_STAGE_RUN[0] else line for line in control if line != LO1_OFF]
+
+
+def sample_deck(folder, netlist, lo1_running=False):
     """The bench deck for one sample, with the quads named as the netlist names them."""
     deck_text = (decks.ROOT / "benches" / "mismatch.sp").read_text()
     control = deck_text[deck_text.index(".control") + len(".control"):deck_text.index(".endc")].strip().splitlines()
+    control = [line.strip() for line in control]
+    if lo1_running:
+        control = with_lo1_running(control)
     return decks.write(folder, "mismatch", "Mismatch bench, one sample", decks.body(decks.ROOT / "benches" / "mismatch.sp"),
                        quad_names(control, netlist), top=False)
 

@@ -25,13 +25,22 @@ def agreement(model, desired, image1):
             "gain_model_db": model["gain_db"], "gain_extracted_db": measure.db(desired)}
 
 
+# The drawn front end leaves the first image near 72 dB at tt, where the chain bench's 300 ns run still
+# reads the residue of the loaded polyphase's slow mode (67 dB). This bench's first-image run is read
+# from 400 ns, where the 800 ns reference is within 0.4 dB of its settled value.
+IMAGE1_STOP = 500e-9
+IMAGE1_WINDOW = (400e-9, 500e-9)
+
+
 def main():
     folder, _, netlist = decks.environment()
-    runs = ("desired", "image1")
-    logs, cpu = decks.run_all([mismatch.sample_deck(folder, netlist), *chain.chain_decks(folder, only=runs)], at_once=1)
+    runs = [mismatch.sample_deck(folder, netlist, lo1_running=True), *chain.chain_decks(folder, only=("desired",)),
+            *chain.chain_decks(folder, stop=IMAGE1_STOP, only=("image1",))]
+    logs, cpu = decks.run_all(runs, at_once=1)
     _, model = mismatch.model_figures(folder, logs[0])
-    gains = {run: measure.conversion(folder, run, measure.RUNS[run][0], measure.RUNS[run][1]) for run in runs}
-    measure.print_figures(agreement(model, gains["desired"], gains["image1"]) | {"ngspice_cpu_s": cpu})
+    desired = measure.conversion(folder, "desired", *measure.RUNS["desired"][:2])
+    image1 = measure.conversion(folder, "image1", measure.RUNS["image1"][0], IMAGE1_WINDOW)
+    measure.print_figures(agreement(model, desired, image1) | {"ngspice_cpu_s": cpu})
 
 
 if __name__ == "__main__":
