@@ -59,14 +59,14 @@ def join(cell, box, level):
 
 
 def place(cell, device, x, y, **parameters):
-    """A kit PCell in cell, its origin at (x, y) and turned by 180 degrees with turn=True. Returns a function
+    """A kit PCell in cell, its origin at (x, y) and turned anticlockwise by turn quarters. Returns a function
     giving the instance's merged shapes on a layer, lowest first, in cell's coordinates."""
-    turn = parameters.pop("turn", False)
+    turn = parameters.pop("turn", 0)
     key = (device, *sorted(parameters.items()))
     if key not in made:
         made[key] = layout.create_cell(device, "SG13_dev", {name: str(value) for name, value in parameters.items()})
         assert made[key] is not None, f"no PCell {device} in SG13_dev"
-    where = db.DTrans(2 if turn else 0, False, grid(x), grid(y))
+    where = db.DTrans(turn, False, grid(x), grid(y))
     cell.insert(db.DCellInstArray(made[key].cell_index(), where))
 
     def boxes(name):
@@ -113,7 +113,7 @@ def transistor(cell, width, x, y):
 def bipolar(cell, x, y):
     """An npn13G2 turned so that its base strip is on top, with its substrate ring contacted down both sides.
     Returns the base and collector strips (Metal1), the emitter (Metal2) and the x of the two ring contacts."""
-    pins = place(cell, "npn13G2", x, y, Nx=1, turn=True)
+    pins = place(cell, "npn13G2", x, y, Nx=1, turn=2)
     collector, _, base = pins("M1")
     ring = max(pins("activ"), key=lambda box: box.area())
     columns = (ring.left + 0.25, ring.right - 0.25)
