@@ -59,14 +59,14 @@ def join(cell, box, level):
 
 
 def place(cell, device, x, y, **parameters):
-    """A kit PCell in cell, its origin at (x, y) and turned anticlockwise by turn quarters. Returns a function
+    """A kit PCell in cell, its origin at (x, y) and turned by 180 degrees with turn=True. Returns a function
     giving the instance's merged shapes on a layer, lowest first, in cell's coordinates."""
-    turn = parameters.pop("turn", 0)
+    turn = parameters.pop("turn", False)
     key = (device, *sorted(parameters.items()))
     if key not in made:
         made[key] = layout.create_cell(device, "SG13_dev", {name: str(value) for name, value in parameters.items()})
         assert made[key] is not None, f"no PCell {device} in SG13_dev"
-    where = db.DTrans(turn, False, grid(x), grid(y))
+    where = db.DTrans(2 if turn else 0, False, grid(x), grid(y))
     cell.insert(db.DCellInstArray(made[key].cell_index(), where))
 
     def boxes(name):
@@ -81,27 +81,30 @@ def label(cell, name, level, x, y):
     cell.shapes(layout.layer(LAYERS[level][0], 25)).insert(db.DText(name, grid(x), grid(y)))
 
 
-def transistor(cell, width, x, y, drain_left=False):
-    """A one-finger sg13_hv_nmos, l = 1 um, its active area's lower left at (x, y). The drain strip ends in a
-    Metal2 pad just above the active area, the source strip in a Metal1 bar above that, and the gate is contacted
-    below it. Returns the drain pad, the source bar and the gate's Metal1."""
-    pins = place(cell, "nmosHV", x, y, w=f"{width}u", l="1u", ng=1)
+def transistor(cell, width, x, y):
+    """A four-finger sg13_hv_nmos, l = 1 um, its active area's lower left at (x, y). The drains meet on a Metal2
+    bar just above the active area, the sources on a Metal1 bar above that, the gates on a poly bar below it.
+    Returns the drain bar, the source bar and the gate's Metal1."""
+    pins = place(cell, "nmosHV", x, y, w=f"{width}u", l="1u", ng=4)
     active = pins("activ")[0]
     strips = sorted(pins("M1"), key=lambda box: box.left)
-    drain_strip, source_strip = strips if drain_left else strips[::-1]
-    gate = pins("poly")[0]
+    gates = sorted(pins("poly"), key=lambda box: box.left)
     top = active.top
-    for strip, rise in ((drain_strip, 0.0), (source_strip, 2.0)):
+    for number, strip in enumerate(strips):
         middle = strip.center().x
-        shape(cell, "M1", middle - 0.15, top - 1.0, middle + 0.15, top + rise)
-    middle = drain_strip.center().x
-    shape(cell, "M2", middle - 0.15, top - 1.0, middle + 0.15, top + 0.9)
-    join(cell, db.DBox(middle - 0.15, top - 1.0, middle + 0.15, top), "M1")
-    drain = db.DBox(middle - 0.15, top + 0.3, middle + 0.15, top + 0.9)
-    source = shape(cell, "M1", active.left, top + 1.4, active.right, top + 2.0)
+        if number % 2:
+            lane = shape(cell, "M1", middle - 0.15, active.bottom, middle + 0.15, top)
+            shape(cell, "M2", middle - 0.15, active.bottom, middle + 0.15, top + 0.9)
+            join(cell, lane, "M1")
+        else:
+            shape(cell, "M1", strip.left, top, strip.right, top + 2.0)
+    drains, sources = strips[1::2], strips[0::2]
+    drain = shape(cell, "M2", drains[0].center().x - 0.15, top + 0.3, drains[-1].center().x + 0.15, top + 0.9)
+    source = shape(cell, "M1", sources[0].left, top + 1.4, sources[-1].right, top + 2.0)
 
-    shape(cell, "poly", gate.left, y - 0.9, gate.right, gate.bottom + 0.05)
-    bar = shape(cell, "poly", gate.left, y - 0.9, gate.right, y - 0.4)
+    for gate in gates:
+        shape(cell, "poly", gate.left, y - 0.9, gate.right, gate.bottom + 0.05)
+    bar = shape(cell, "poly", gates[0].left, y - 0.9, gates[-1].right, y - 0.4)
     holes(cell, "cont", bar, 0.16, 0.36, 0.17)
     gate = shape(cell, "M1", bar.left, y - 0.78, bar.right, y - 0.52)
     return drain, source, gate
@@ -110,7 +113,7 @@ def transistor(cell, width, x, y, drain_left=False):
 def bipolar(cell, x, y):
     """An npn13G2 turned so that its base strip is on top, with its substrate ring contacted down both sides.
     Returns the base and collector strips (Metal1), the emitter (Metal2) and the x of the two ring contacts."""
-    pins = place(cell, "npn13G2", x, y, Nx=1, turn=2)
+    pins = place(cell, "npn13G2", x, y, Nx=1, turn=True)
     collector, _, base = pins("M1")
     ring = max(pins("activ"), key=lambda box: box.area())
     columns = (ring.left + 0.25, ring.right - 0.25)
@@ -168,10 +171,9 @@ limiter = layout.create_cell("lo1_limiter")
 PAIR = (4.0, -6.6)                          # x and y of the pair; the followers sit below them at FOLLOWER_Y
 FOLLOWER_Y = -17.0
 LANE = 17.0
-STRAPS = {"vcc": -3.5, "follower": -21.9, "vcc2": -25.4, "gnd": -27.1, "vbn": -160.5}
+STRAPS = {"vcc": -3.5, "follower": -21.9, "vcc2": -25.4, "gnd": -27.1, "vbn": -63.0}
 MOS_TOP = -28.8
-FEED = -30.5                                # vbn on Metal4 from the rail to the axis
-BOTTOM = -163.5
+BOTTOM = -66.0
 SPAN = (-28.0, 25.0)                        # straps, out to the rails on the outer side and to the axis inside
 RAILS = {"vbn": ("M5", 47.0, 48.2), "vcc": ("M4", 49.0, 50.2), "gnd": ("M3", 51.0, 52.5)}  # |x| in the block
 
@@ -182,24 +184,16 @@ def strap(cell, name, left, right, height=0.8):
 
 
 def draw_limiter(cell, centre_x):
-    for name in ("vcc", "vcc2"):
+    for name in ("vcc", "vcc2", "vbn"):
         strap(cell, name, *SPAN)
     follower_strap = strap(cell, "follower", -4.8, 4.8)
     ground = strap(cell, "gnd", *SPAN, 0.6)
 
     # Straps to the rails on the outer side (the block's x is the frame's x less centre_x)
-    for name, rail in (("vcc", "vcc"), ("vcc2", "vcc"), ("gnd", "gnd")):
+    for name, rail in (("vcc", "vcc"), ("vcc2", "vcc"), ("gnd", "gnd"), ("vbn", "vbn")):
         level, inner, outer = RAILS[rail]
         y = STRAPS[name]
         tower(cell, (centre_x - outer, y - 0.3, centre_x - inner, y + 0.3), "M2", level)
-
-    # vbn comes across on Metal4 and down the axis to the gates, so that no rail runs beside the output lanes
-    level, inner, outer = RAILS["vbn"]
-    shape(cell, "M4", centre_x - outer, FEED - 0.4, SPAN[1], FEED + 0.4)
-    tower(cell, (centre_x - outer, FEED - 0.4, centre_x - inner, FEED + 0.4), "M4", level)
-    shape(cell, "M4", -0.4, STRAPS["vbn"] - 0.4, 0.4, FEED + 0.4)
-    tower(cell, (-0.4, STRAPS["vbn"] - 0.4, 0.4, STRAPS["vbn"] + 0.4), "M2", "M4")
-    strap(cell, "vbn", -12.5, 12.5)
 
     # Pair emitters join as the tail, which runs down the axis on Metal3
     emitters = shape(cell, "M2", -PAIR[0], PAIR[1] - 0.4, PAIR[0], PAIR[1] + 0.4)
@@ -227,15 +221,15 @@ def draw_limiter(cell, centre_x):
         output = shape(cell, "M2", x, FOLLOWER_Y - 0.4, side * (LANE + 0.4), FOLLOWER_Y + 0.4)
         join(cell, db.DBox(side * LANE - 0.4, output.bottom, side * LANE + 0.4, output.top), "M2")
 
-        # Sink, its drain to the lane, and a substrate tie strip between it and the tail
-        drain, source, gate = transistor(cell, 100, side * 11.41 - 0.84, MOS_TOP - 100.0, drain_left=side < 0)
+        # Sink, its drains to the lane, and a substrate tie strip between it and the tail
+        drain, source, gate = transistor(cell, 100, side * 11.41 - 2.91, MOS_TOP - 25.0)
         shape(cell, "M2", min(drain.left, side * (LANE + 0.4)), drain.bottom, max(drain.right, side * (LANE + 0.4)), drain.top)
         join(cell, db.DBox(side * LANE - 0.4, drain.bottom, side * LANE + 0.4, drain.top), "M2")
         join(cell, source, "M1")
         middle = side * 11.41
         shape(cell, "M1", middle - 0.4, STRAPS["vbn"] - 0.4, middle + 0.4, gate.top)
         join(cell, db.DBox(middle - 0.4, STRAPS["vbn"] - 0.4, middle + 0.4, STRAPS["vbn"] + 0.4), "M1")
-        tie = place(cell, "ptap1", side * 5.7 - 0.5, MOS_TOP - 129.2, w="1u", l="128u")("M1")[0]
+        tie = place(cell, "ptap1", side * 5.7 - 0.5, -54.0, w="1u", l="24u")("M1")[0]
         riser = shape(cell, "M1", tie.left, tie.top - 0.5, tie.right, ground.top)
         join(cell, db.DBox(riser.left, ground.bottom, riser.right, ground.top), "M1")
 
@@ -262,8 +256,7 @@ def draw_limiter(cell, centre_x):
     shape(cell, "M2", min(column for column, _, _ in ties) - 0.15, -12.3, max(column for column, _, _ in ties) + 0.15, -11.7)
 
     # Tail transistor on the axis
-    drain, source, gate = transistor(cell, 130, -0.84, MOS_TOP - 130.0)
-    shape(cell, "M2", -0.4, drain.bottom, drain.right, drain.top)
+    drain, source, gate = transistor(cell, 130, -2.91, MOS_TOP - 32.5)
     shape(cell, "M3", -0.4, drain.bottom, 0.4, emitters.top)
     join(cell, db.DBox(-0.4, drain.bottom, 0.4, drain.top), "M2")
     join(cell, source, "M1")
@@ -355,25 +348,21 @@ tower(top, (-1.4, vring.bottom, -0.6, vring.top), "M2", "M4")
 shape(top, "M4", -1.4, ROW_B + 0.6, -0.6, ROW_B + 12.0)
 stub("in", "vring", -1.0, ROW_B - 0.2)
 
-# Bias sink (vring, vbn, gnd), one finger lying along the row with its drain below, its gate contacted at the
-# right-hand end and a substrate tie under the source plate; and the resistor from vcc
+# Bias sink (vring, vbn, gnd) with its substrate tie, and the resistor from vcc
 ground_b = shape(top, "M2", -EDGE + 3.0, ROW_B + 10.4, EDGE - 3.0, ROW_B + 11.0)
-right, foot = -6.0, ROW_B + 4.0
-place(top, "nmosHV", right, foot, w="20u", l="1u", ng=1, turn=1)
-drain = shape(top, "M1", right - 20.0, foot, right, foot + 0.3)
-shape(top, "M2", right - 20.0, foot, right, foot + 0.3)
-join(top, drain, "M1")
-shape(top, "M1", right - 20.0, foot + 1.38, right, ground_b.top)
-join(top, db.DBox(right - 20.0, ground_b.bottom, right, ground_b.top), "M1")
-place(top, "ptap1", right - 20.0, foot + 3.0, w="20u", l="1u")
-shape(top, "M3", right - 19.6, vring.bottom, right - 18.8, drain.top)
-join(top, db.DBox(right - 19.6, drain.bottom, right - 18.8, drain.top), "M2")
-join(top, db.DBox(right - 19.6, vring.bottom, right - 18.8, vring.top), "M2")
-shape(top, "poly", right, foot + 0.34, right + 0.9, foot + 1.34)
-holes(top, "cont", db.DBox(right + 0.4, foot + 0.34, right + 0.9, foot + 1.34), 0.16, 0.36, 0.17)
-vbn_b = shape(top, "M2", -EDGE + 3.0, ROW_B + 1.3, right + 1.2, ROW_B + 1.9)
-shape(top, "M1", right + 0.4, vbn_b.bottom, right + 1.2, foot + 1.2)
-join(top, db.DBox(right + 0.4, vbn_b.bottom, right + 1.2, vbn_b.top), "M1")
+drain, source, gate = transistor(top, 20, -10.0, ROW_B + 3.5)
+shape(top, "M1", source.left, source.top, source.right, ground_b.top)
+join(top, db.DBox(source.left, ground_b.bottom, source.right, ground_b.top), "M1")
+shape(top, "M2", -11.4, drain.bottom, drain.right, drain.top)
+shape(top, "M3", -11.4, vring.bottom, -10.6, drain.top)
+join(top, db.DBox(-11.4, drain.bottom, -10.6, drain.top), "M2")
+join(top, db.DBox(-11.4, vring.bottom, -10.6, vring.top), "M2")
+vbn_b = shape(top, "M2", -EDGE + 3.0, ROW_B + 1.3, -6.7, ROW_B + 1.9)
+shape(top, "M1", -7.5, vbn_b.bottom, -6.7, gate.top)
+join(top, db.DBox(-7.5, vbn_b.bottom, -6.7, vbn_b.top), "M1")
+tie = place(top, "ptap1", -13.0, ROW_B + 3.5, w="1u", l="5u")("M1")[0]
+shape(top, "M1", tie.left, tie.top - 0.5, tie.right, ground_b.top)
+join(top, db.DBox(tie.left, ground_b.bottom, tie.right, ground_b.top), "M1")
 low, high = place(top, "rppd", 4.0, ROW_B + 1.5, w="2u", l="15.1u", b=0)("M1")
 shape(top, "M1", low.left, vring.bottom, low.right, low.top)
 join(top, db.DBox(low.left + 0.1, vring.bottom, low.right - 0.1, vring.top), "M1")
@@ -418,11 +407,11 @@ for x in [*(x - 2.0 for x in SLICES), SLICES[-1] + 19.0]:
 rail_top = ROW_B + 17.4
 for name, (level, inner, outer) in RAILS.items():
     for sign in (-1, 1):
-        shape(top, level, sign * inner, LIMITER_TOP + FEED - 1.0, sign * outer, rail_top)
+        shape(top, level, sign * inner, 1.0, sign * outer, rail_top)
     label(top, name, level, -(inner + outer) / 2, rail_top - 1.0)
 
 # Output pins at the bottom edge: limi's in_p half gives i_n, limq's mirror image gives q_n on the far right
 for net, x in (("i_n", -LIMITER_X - LANE), ("i_p", -LIMITER_X + LANE), ("q_p", LIMITER_X - LANE), ("q_n", LIMITER_X + LANE)):
-    label(top, net, "M3", x, LIMITER_TOP + BOTTOM + 0.5)
+    label(top, net, "M3", x, 0.5)
 
 layout.write(output)
