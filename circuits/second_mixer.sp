@@ -29,12 +29,12 @@ xclq2 if2q_n gnd cap_cmim w=54u l=54u
 
 * IF1 pair bias at vcc - 1.0 V
 xrb1 vcc vlb gnd rppd w=2u l=38u b=0 $ 5 kohm at 200 uA
-xmb1 vlb vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=25u ps=37u $ 2 units
+xmb1 vlb vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u $ 2 units, one finger for a lighter extraction
 xcb1 vlb gnd cap_cmim w=40u l=40u $ 2.4 pF decoupling
 
 * Quad base bias at vcc - 0.4 V
 xrb2 vcc vq gnd rppd w=2u l=15.1u b=0 $ 2 kohm at 200 uA
-xmb2 vq vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=25u ps=37u $ 2 units
+xmb2 vq vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u $ 2 units, one finger for a lighter extraction
 xcb2 vq gnd cap_cmim w=40u l=40u
 
 * IF1 coupling, one capacitor for each core input

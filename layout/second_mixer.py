@@ -13,7 +13,7 @@ SIZES = {
     "lo_cap": ("cmim", 36.0, 36.0),         # LO2 coupling
     "vlb_resistor": ("rppd", 2.0, 38.0),
     "vq_resistor": ("rppd", 2.0, 15.1),
-    "bias_sink": ("nmosHV", 20.0, 1.0, 4),  # mb1, mb2
+    "bias_sink": ("nmosHV", 20.0, 1.0, 1),  # mb1, mb2
     "vlb_cap": ("cmim", 40.0, 40.0),        # vlb to gnd
     "vq_cap": ("cmim", 40.0, 40.0),         # vq to gnd
     "inverter_p": ("pmosHV", 2.0, 0.45, 1),
@@ -162,6 +162,22 @@ def mos(parent, kind, x, y):
     cuts(parent, "cont", db.DBox(bar.left + 0.07, bar.bottom + 0.17, bar.right - 0.07, bar.top - 0.17), 0.16, 0.2, 0)
     gate = rect(parent, "M1", bar.left, bar.bottom + 0.12, bar.right, bar.top - 0.12)
     return source, drain, gate
+
+
+def stripe(parent, kind, x, y, head):
+    """A one-finger thick-oxide MOS from SIZES with its active area's lower left corner at (x, y), its gate
+    contacted on a poly head above the active area (head 1) or below it (head -1). Returns the Metal1 of the left
+    strip, the right strip and the head."""
+    model, width, length, _ = SIZES[kind]
+    placed = Placed(parent, device(model, w=f"{width}u", l=f"{length}u", ng=1), x, y)
+    active, gate = placed.boxes("activ")[0], placed.boxes("poly")[0]
+    left, right = (rect(parent, "M1", strip.center().x - 0.15, active.bottom, strip.center().x + 0.15, active.top)
+                   for strip in placed.boxes("M1"))
+    edge = active.top if head > 0 else active.bottom
+    rect(parent, "poly", gate.left, edge, gate.right, edge + head * 0.9)
+    pad = rect(parent, "M1", gate.left, edge + head * 0.4, gate.right, edge + head * 0.9)
+    cuts(parent, "cont", db.DBox(pad.left + 0.07, pad.bottom + 0.17, pad.right - 0.07, pad.top - 0.17), 0.16, 0.2, 0)
+    return left, right, pad
 
 
 # One Gilbert core: quad above the degenerated pair, tail on the right. Inputs leave at the bottom, outputs at
@@ -585,25 +601,42 @@ for sign in (1, -1):
     stack(top, (VCC_X - 0.5, sign * VCC_Y - 0.4, VCC_X + 0.5, sign * VCC_Y + 0.4), "M3", "M4")
 
 
-def sink(sign, kind, net_x, x, active_y):
-    """A bias sink (mb1, mb2): drain to its net's line, gate to the vbn line, source and a substrate tie to the
-    decoupling capacitor's gnd plate. Returns where its gate meets the vbn line."""
-    source, drain, gate = mos(top, kind, x, active_y)
-    line("M2", net_x - 0.5, drain.right, drain.center().y, drain.height())
-    stack(top, (net_x - 0.5, drain.bottom, net_x + 0.5, drain.top), "M2", "M3")
-    rect(top, "M1", gate.left, gate.bottom, x + 7.7, gate.top)
-    rect(top, "M1", x + 6.9, gate.center().y, x + 7.7, VBN_Y[sign])
-    stack(top, (x + 6.9, VBN_Y[sign] - 0.4, x + 7.7, VBN_Y[sign] + 0.4), "M1", "M4")
-    plate_y = sign * (LOAD_BOTTOM + 0.1)
-    rect(top, "M1", x - 1.4, source.bottom, source.right, source.top)
-    rect(top, "M1", x - 1.4, source.center().y, x - 0.6, plate_y + sign * 0.5)
-    stack(top, (x - 1.4, plate_y - 0.5, x - 0.6, plate_y + 0.5), "M1", "M5")
-    tie = tap(top, x - 3.0, active_y + 0.5)
-    rect(top, "M1", tie.right - 0.1, tie.bottom, x - 0.6, tie.top)
-    return x + 6.9
+SINK_Y, SINK_RISER, VBN_START = 90.0, VCC_X + 5.1, -78.3  # sink centres, gnd riser, start of the vbn lines
 
 
-vbn_ends = [sink(1, "bias_sink", OUTER["vlb"], -86.0, 100.5), sink(-1, "bias_sink", OUTER["vq"], -86.0, -106.0)]
+def sink(sign, net_x):
+    """A bias sink (mb1, mb2) as one stripe at the left edge, under the vcc line: drain to its net's outer line,
+    gate to the vbn line, source and a substrate tie to the decoupling capacitor's gnd plate. Returns where the vbn
+    line starts."""
+    _, width, _, _ = SIZES["bias_sink"]
+    drain, source, gate = stripe(top, "bias_sink", VCC_X + 0.1, sign * SINK_Y - width / 2, sign)
+    end = source.top if sign > 0 else source.bottom
+
+    # Drain across to the outer line, beyond the ends of the output and edge lines
+    y = end - sign * 0.6
+    stack(top, (drain.left, y - 0.3, drain.right, y + 0.3), "M1", "M2")
+    line("M2", drain.left, net_x + 0.5, y, 0.6)
+    stack(top, (net_x - 0.5, y - 0.3, net_x + 0.5, y + 0.3), "M2", "M3")
+
+    # Gate out beyond the drain, then over to the vbn line
+    gate_y = end + sign * 1.5
+    rect(top, "M1", gate.left, gate.center().y, gate.right, gate_y + sign * 0.35)
+    stack(top, (gate.left, gate_y - 0.35, gate.right, gate_y + 0.35), "M1", "M2")
+    line("M2", gate.left, VBN_START, gate_y, 0.7)
+    rect(top, "M2", VBN_START - 0.8, gate_y, VBN_START, VBN_Y[sign])
+    stack(top, (VBN_START - 0.8, VBN_Y[sign] - 0.35, VBN_START, VBN_Y[sign] + 0.35), "M2", "M4")
+
+    # Source and tie up to the gnd plate
+    plate_y = sign * (LOAD_BOTTOM + 1.0)
+    rect(top, "M1", source.left, end - sign, SINK_RISER + 0.8, end)
+    rect(top, "M1", SINK_RISER, end - sign, SINK_RISER + 0.8, plate_y + sign * 0.5)
+    stack(top, (SINK_RISER, plate_y - 0.5, SINK_RISER + 0.8, plate_y + 0.5), "M1", "M5")
+    tie = tap(top, SINK_RISER + 1.1, end + (0 if sign > 0 else -1.0))
+    rect(top, "M1", SINK_RISER, tie.bottom, tie.right, tie.top)
+    return VBN_START - 0.8
+
+
+vbn_ends = [sink(1, OUTER["vlb"]), sink(-1, OUTER["vq"])]
 
 # vq reaches the right side's LO2 bias resistors along the bottom
 vq_y = -98.2
