@@ -6,7 +6,7 @@ SIZES = {
     "load": ("rppd", 4.0, 5.3),             # load resistors, vcc to if2
     "load_cap": ("cmim", 54.0, 54.0),       # if2 to gnd, drawn as two halves
     "degeneration": ("rppd", 2.0, 1.28),
-    "tail": ("nmosHV", 110.0, 1.0, 4),      # w, l, ng
+    "tail": ("nmosHV", 110.0, 1.0, 1),      # w, l, ng
     "input_bias": ("rppd", 1.0, 38.0),      # vlb to the core inputs
     "input_cap": ("cmim", 36.0, 36.0),      # IF1 coupling
     "lo_bias": ("rppd", 1.0, 19.0),         # vq to the quad bases
@@ -180,11 +180,11 @@ def stripe(parent, kind, x, y, head):
     return left, right, pad
 
 
-# One Gilbert core: quad above the degenerated pair, tail on the right. Inputs leave at the bottom, outputs at
-# the top, the quad bases on the left, the tail gate and gnd on the right.
+# One Gilbert core: quad above the degenerated pair. Inputs leave at the bottom, outputs at the top, the quad
+# bases on the left, the tail line and gnd on the right. The tail device itself stands beside the core.
 PITCH = 6.6
 QUAD_Y, PAIR_Y = 16.3, 7.0
-TAIL_X, TAIL_Y = 27.8, 1.5
+CORE_RIGHT = 27.5
 CORE_TOP = 30.5
 core = layout.create_cell("second_mixer_core")
 CORE = {}  # exits: name -> box
@@ -239,29 +239,24 @@ def draw_core():
         stack(c, (middle - 0.4, top.bottom, middle + 0.4, top.top), "M1", "M2")
         stack(c, (bottom.left + 0.2, bottom.bottom, bottom.right - 0.2, bottom.top), "M1", "M2")
 
-    # Tail, its drains joined to the resistors on Metal2
-    source, drain, gate = mos(c, "tail", TAIL_X, TAIL_Y)
-    rect(c, "M2", 10.2, drain.bottom, drain.right, drain.top)
-    rect(c, "M1", gate.left, gate.bottom, TAIL_X + 7.0, gate.top)
-    CORE["tail_gate"] = db.DBox(TAIL_X + 6.2, gate.bottom - 0.1, TAIL_X + 7.0, gate.top + 0.1)
-    stack(c, CORE["tail_gate"], "M1", "M3")
+    # Tail line from the resistors' lower ends
+    CORE["tail"] = rect(c, "M2", 10.2, 0.65, CORE_RIGHT, 1.25)
 
-    # gnd: tail source and the substrate rings of Q4, Q5 and Q6 on one Metal2 strap along the bottom
-    strap = db.DBox(pair[0][0].center().x - 3.05, source.bottom, TAIL_X + 7.0, source.top)
-    for x in (quad[3][0].center().x + 2.9, pair[0][0].center().x - 2.9, pair[0][0].center().x + 2.9,
-              pair[1][0].center().x - 2.9, pair[1][0].center().x + 2.9):
-        rect(c, "M1", x - 0.15, strap.bottom, x + 0.15, QUAD_Y if x > TAIL_X - 3 else PAIR_Y)
+    # gnd: the substrate rings of Q4, Q5 and Q6 on one Metal2 strap along the bottom
+    strap = db.DBox(pair[0][0].center().x - 3.05, -0.3, CORE_RIGHT, 0.3)
+    ties = [(quad[3][0].center().x + 2.9, QUAD_Y)] + [(pair[k][0].center().x + side * 2.9, PAIR_Y)
+                                                      for k in (0, 1) for side in (-1, 1)]
+    for x, y in ties:
+        rect(c, "M1", x - 0.15, strap.bottom, x + 0.15, y)
         stack(c, (x - 0.15, strap.bottom, x + 0.15, strap.top), "M1", "M2")
-    rect(c, "M1", source.left, source.bottom, TAIL_X + 7.0, source.top)
-    stack(c, (TAIL_X + 6.2, strap.bottom, TAIL_X + 7.0, strap.top), "M1", "M2")
     CORE["gnd"] = rect(c, "M2", strap.left, strap.bottom, strap.right, strap.top)
 
 
 draw_core()
 
-# Quadrant: one core with its two IF1 couplers below it and its LO2 coupler beside it, drawn as the top left
-# quarter of the block (the block's centre is the origin). The other three are its mirror images, so the eight
-# core inputs, the four cores and the four LO2 couplers see the same wiring.
+# Quadrant: one core with its two IF1 couplers below it, its LO2 coupler beside it and its tail along the centre
+# lines, drawn as the top left quarter of the block (the block's centre is the origin). The other three are its
+# mirror images, so the eight core inputs, the four cores and the four LO2 couplers see the same wiring.
 RIM = 0.6                                   # the cmim's Metal5 beyond its MIM
 CHANNEL = 9.7                               # half height of the IF1 port channel, sized for TM1.b at the outer lanes
 CENTRE_GAP = 6.0                            # block centre to the inner coupler's Metal5
@@ -269,6 +264,7 @@ VBN_X, GND_X = -3.0, 0.0                    # centre lines on Metal3
 OUTER = {"L1": -89.0, "L2": -91.0, "vq": -93.0, "vlb": -95.0}  # outer lines on Metal3
 CROSSING = 2.0                              # the LO2 lines stop this far from the axis and cross there
 CORE_X, CORE_Y = -40.0, 54.5
+TAIL_BOTTOM = 1.3                           # the tails' active areas start this far from the axis
 quadrant = layout.create_cell("second_mixer_quadrant")
 QUADRANT = {}
 
@@ -348,16 +344,28 @@ def draw_quadrant():
     QUADRANT["top"] = lo_plate.top
     rect(q, "M3", OUTER["vlb"] - 0.5, 0, OUTER["vlb"] + 0.5, lo_plate.top)
 
-    # Tail gate to the vbn centre line, core gnd to the gnd centre line
-    gate = exits["tail_gate"]
-    rect(q, "M4", gate.left, gate.bottom, VBN_X + 0.5, gate.top)
-    stack(q, (gate.left, gate.bottom, gate.right, gate.top), "M3", "M4")
-    stack(q, (VBN_X - 0.5, gate.bottom, VBN_X + 0.5, gate.top), "M3", "M4")
-    rect(q, "M3", VBN_X - 0.5, 0, VBN_X + 0.5, gate.top)
-    ground = exits["gnd"]
-    rect(q, "M2", ground.right, ground.bottom, GND_X, ground.top)
-    stack(q, (GND_X - 0.5, ground.bottom, GND_X, ground.top), "M2", "M3")
+    # Tail: one 110 um stripe from the channel up past the core, its gate under the vbn line and contacted at the
+    # channel end. Between the IF1 channel and the output lines both strips carry Metal2, and the source a wide
+    # Metal2 strap to the gnd line, since Metal1 alone would drop some 20 mV of the 1.1 mA and shift the tail
+    # current. The ends keep to Metal1, away from the IF1 and IF2 lines.
+    drain, source, gate = stripe(q, "tail", VBN_X - 0.84, TAIL_BOTTOM, -1)
+    low, high = CHANNEL, lo_plate.top - 2.0
+    for strip in (drain, source):
+        rect(q, "M2", strip.left, low, strip.right, high)
+        cuts(q, "V1", db.DBox(strip.left, low, strip.right, high), 0.19, 0.29, 0.05)
+    rect(q, "M2", source.left, low, GND_X, high)
     rect(q, "M3", GND_X - 0.5, 0, GND_X, lo_plate.top)
+    cuts(q, "V2", db.DBox(GND_X - 0.5, low, GND_X, high), 0.19, 0.29, 0.05)
+    stack(q, gate, "M1", "M3")
+    rect(q, "M3", VBN_X - 0.5, 0, VBN_X + 0.5, gate.top)
+    tail = exits["tail"]
+    rect(q, "M2", tail.right, tail.bottom, drain.left, tail.top)
+
+    # Core gnd over the tail's drain on Metal4
+    ground = exits["gnd"]
+    stack(q, (ground.right - 0.8, ground.bottom, ground.right, ground.top), "M2", "M4")
+    rect(q, "M4", ground.right - 0.8, ground.bottom, GND_X, ground.top)
+    stack(q, (GND_X - 0.5, ground.bottom, GND_X, ground.top), "M3", "M4")
     QUADRANT["out_p"], QUADRANT["out_n"] = exits["out_p"], exits["out_n"]
     QUADRANT["tail_gate"] = gate
 
@@ -506,13 +514,13 @@ def draw_side(sign):
             xs += [pin.left, pin.right]
         widen(ends, name, min(xs), max(xs))
 
-    # Load resistors: the left one on the lower line, the right one on the side line
+    # Load resistors beside the tails: the left one on the lower line, the right one on the side line. Their
+    # risers stay 6 um off the axis, which is where the side lines end.
     _, width, length = SIZES["load"]
-    supply = line("M4", VCC_X - 0.5, 76.0 if sign > 0 else 8.0, sign * VCC_Y)
-    for x, target in ((-8.0, "lower"), (4.0, "side")):
+    supply = line("M4", VCC_X - 0.5, 76.0 if sign > 0 else 10.0, sign * VCC_Y)
+    for x, middle, target in ((-8.6, -6.0, "lower"), (4.6, 6.0, "side")):
         low, high = resistor(top, "load", x, 100.0 if sign > 0 else -100.0 - length)
         output, supply_end = (low, high) if sign > 0 else (high, low)
-        middle = output.center().x
         y = sign * LINES[target]
         stack(top, (output.left + 0.2, output.bottom, output.right - 0.2, output.top), "M1", "M3")
         rect(top, "M3", middle - 0.4, output.center().y, middle + 0.4, y - sign * 0.4)
