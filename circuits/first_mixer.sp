@@ -29,12 +29,12 @@ xcrf2 rf_n rfb_n cap_cmim w=26u l=26u
 xrrf1 vrf rfb_p gnd rppd w=1u l=7.5u b=0 $ 2 kohm, keeps the RF pin impedance high
 xrrf2 vrf rfb_n gnd rppd w=1u l=7.5u b=0
 xrb1 vcc vrf gnd rppd w=2u l=38u b=0 $ 5 kohm, 1.0 V at 200 uA
-xmb1 vrf vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=25u ps=37u $ 2 units, 200 uA
+xmb1 vrf vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u $ 2 units, 200 uA, one finger as a DC sink
 xcb1 vrf gnd cap_cmim w=30u l=30u $ 1.35 pF decoupling
 
 * Quad base bias at vcc - 0.4 V, so the LO peak sits 0.1 V under vcc
 xrb2 vcc vq gnd rppd w=2u l=15.1u b=0 $ 2 kohm, 0.4 V at 200 uA
-xmb2 vq vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=25u ps=37u $ 2 units
+xmb2 vq vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u $ 2 units, one finger as a DC sink
 xcb2 vq gnd cap_cmim w=30u l=30u
 
 * LO coupling into the quads

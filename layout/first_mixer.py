@@ -132,9 +132,9 @@ class Side:
         self.box("poly", gates[0].left, y - 0.9, gates[-1].right, y - 0.4)
         self.cuts("cont", gates[0].left, y - 0.9, gates[-1].right, y - 0.4, 0.16, 0.22, 0.17)
         gate = self.box("M1", gates[0].left, y - 0.85, exit_x, y - 0.45)
-        drains = strips[1::2]
+        drains, sources = strips[1::2], strips[0::2]
         drain = self.box("M2", drains[0].left - 0.1, y - 1.9, drains[-1].right + 0.1, y - 1.3)
-        source = self.box("M1", strips[0].left, y + height + 0.9, strips[-1].right, y + height + 1.4)
+        source = self.box("M1", sources[0].left, y + height + 0.9, sources[-1].right, y + height + 1.4)
         return drain, gate, source
 
     def ptap(self, x, y, length):
@@ -318,7 +318,7 @@ couplers = {sign: draw_side(sign) for sign in (1, -1)}
 def bias_leg(sign, length):
     side = Side(sign)
     plate = side.mim(30, -33.0, 3.0)
-    drain, gate, source = side.nmos(20, 4, -42.0, 3.5, -35.2)
+    drain, gate, source = side.nmos(20, 1, -42.0, 3.5, -35.2)
     side.via(-36.0, gate.bottom, -35.2, gate.top, "M1", "M4")
     side.box("M4", -36.0, 0, -35.2, gate.top)
     side.box("M2", drain.left, drain.bottom, -34.0, drain.top)
@@ -326,7 +326,7 @@ def bias_leg(sign, length):
     side.tab(plate, -34.8, 20.85, "M2")
 
     # Sink source and capacitor bottom plate to a substrate tie, and the tie to the gnd line on the axis
-    tie = side.ptap(-44.0, 2.5, 6.0)
+    tie = side.ptap(-44.0, 2.5, 21.0)
     side.box("M1", tie.left, 0, tie.right, source.top)
     side.box("M1", tie.left, source.bottom, source.right, source.top)
     side.box("M5", -43.8, 7.0, plate.left - 0.6, 8.5)
