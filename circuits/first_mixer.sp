@@ -16,9 +16,10 @@ xq5 em_p rf_p deg_p gnd npn13G2 Nx=2 $ RF pair, two emitters for lower rb
 xq6 em_n rf_n deg_n gnd npn13G2 Nx=2
 xre1 deg_p tail gnd rppd w=2u l=0.76u b=0 $ 133 ohm, 0.1 V of degeneration
 xre2 deg_n tail gnd rppd w=2u l=0.76u b=0
-* Four fingers of 37.5 um rather than 30 of 5 um: each finger is a device in the
-* extracted netlist that every whole-chip run carries.
-xmt tail tail_gate gnd gnd sg13_hv_nmos w=150u l=1u ng=4 ad=28.5p as=39.75p pd=151.5u ps=227.1u $ 15 units, 1.5 mA
+* One finger of 150 um rather than 30 of 5 um: each finger is a device in the
+* extracted netlist that every whole-chip run carries, and a DC sink does not
+* mind the resistance of the long gate.
+xmt tail tail_gate gnd gnd sg13_hv_nmos w=150u l=1u ng=1 ad=51p as=51p pd=300.7u ps=300.7u $ 15 units, 1.5 mA, one finger
 .ends first_mixer_cell
 
 .subckt first_mixer vcc gnd vbn rf_p rf_n loi_p loi_n loq_p loq_n if1i_p if1i_n if1q_p if1q_n

@@ -137,6 +137,24 @@ class Side:
         source = self.box("M1", sources[0].left, y + height + 0.9, sources[-1].right, y + height + 1.4)
         return drain, gate, source
 
+    def stripe(self, width, x, y, exit_x):
+        """Thick-oxide nmos of one finger along x, l = 1 um, its active area ending at x with its lower edge at y.
+        The drain leaves on Metal2 below, the source joins a substrate tie of the same length above, and the gate
+        leaves on Metal1 from the right end to exit_x. Returns drain, gate and tie."""
+        shapes = self.place(variant("nmosHV", w=f"{width}u", l="1u", ng=1), x, y, rotation=1)
+        poly = shapes("poly")[0]
+        _, source = shapes("M1")
+        self.box("M1", x - width, y, x, y + 0.3)
+        drain = self.box("M2", x - width, y - 0.9, x, y + 0.3)
+        self.cuts("V1", x - width, y, x, y + 0.3, 0.19, 0.29, 0.055)
+        self.box("poly", poly.right, poly.bottom, x + 0.9, poly.top)
+        self.cuts("cont", x + 0.4, poly.bottom, x + 0.9, poly.top, 0.16, 0.22, 0.17)
+        gate = self.box("M1", x + 0.45, poly.bottom + 0.1, exit_x, poly.top - 0.1)
+        tie = self.place(variant("ptap1", w=f"{width}u", l="1u"), x - width, y + 2.26)("M1")[0]
+        self.box("M1", x - width, source.bottom, x, tie.top)
+        self.via(tie.left, tie.bottom, tie.right, tie.top, "M1", "M2")
+        return drain, gate, tie
+
     def ptap(self, x, y, length):
         return self.place(variant("ptap1", w="1u", l=f"{length}u"), x, y)("M1")[0]
 
@@ -154,10 +172,10 @@ RF_LANE = (0.6, 1.4)                  # rfb on Metal2, beside the gnd line on th
 LO_LINES = {"p": (13.1, 13.7), "n": (11.9, 12.5)}
 OUT_LINES = {"n": (23.05, 23.55), "p": (24.05, 24.55)}
 EMITTER_BAR = (18.1, 18.9)
-TAIL_X, TAIL_Y = C2 + 10.0, 4.0
-TAIL_BAR = (2.1, 2.7)                 # drain bar on Metal2
-SPINE_X = TAIL_X + 6.9               # gnd on Metal3, over the tail's substrate tie
-VBN_X = TAIL_X + 8.6
+TAIL_BAR = (2.1, 2.7)                 # tail node on Metal2
+SPINE_X = C2 + 16.9                   # gnd on Metal3, over the tail's drain riser
+VBN_X = C2 + 18.6
+TAIL_X, TAIL_Y = SPINE_X - 1.0, 44.74  # right end and inner edge of the tail's one finger
 LANE_X = {"n": 124.0, "p": 128.0}    # IF1 TopMetal2 verticals
 LANE_Y = {"p": 8.0, "n": 4.0}
 RIGHT_EDGE = 132.0
@@ -213,25 +231,32 @@ def draw_side(sign):
     side.box("M3", leaving - 0.4, -EMITTER_BAR[1], leaving + 0.4, collector.top)
     side.via(leaving - 0.4, -EMITTER_BAR[1], leaving + 0.4, -EMITTER_BAR[0], "M2", "M3")
 
-    # Tail, its drains on a bar near the axis, its gate out to the vbn line, its sources to a substrate tie
-    drain, gate, source = side.nmos(150, 4, TAIL_X, TAIL_Y, VBN_X + 0.4)
-    side.box("M2", C2 + 5.7, TAIL_BAR[0], drain.right, TAIL_BAR[1])
-    side.via(VBN_X - 0.4, gate.bottom, VBN_X + 0.4, gate.top, "M1", "M3")
-    side.box("M3", VBN_X - 0.4, 0, VBN_X + 0.4, gate.top)
-    tie = side.ptap(SPINE_X - 0.5, TAIL_Y + 1.0, 36.0)
-    side.box("M1", tie.left, tie.bottom, tie.right, source.top)
-    side.box("M1", source.right, source.bottom, tie.right, source.top)
-    side.via(tie.left, tie.bottom + 0.5, tie.right, tie.top - 0.5, "M1", "M3")
+    # Tail: one 150 um finger along x, as a side is only 50 um high, under the load capacitors' grounded plates.
+    # Its drain comes down under the gnd spine, and the spine widens over the vbn riser, so the IF1 lines
+    # cross ground alone there. The tie joins the spine and the fence left of the LO couplers.
+    drain, gate, tie = side.stripe(150, TAIL_X, TAIL_Y, VBN_X + 0.4)
+    side.box("M2", C2 + 5.7, TAIL_BAR[0], SPINE_X + 0.4, TAIL_BAR[1])
+    side.box("M2", SPINE_X - 0.4, TAIL_BAR[0], SPINE_X + 0.4, drain.top)
+    side.box("M2", drain.right, drain.bottom, SPINE_X + 0.4, drain.top)
+    side.via(VBN_X - 0.4, gate.bottom, VBN_X + 0.4, gate.top, "M1", "M2")
+    side.box("M2", VBN_X - 0.4, 2.9, VBN_X + 0.4, gate.top)
+    side.via(VBN_X - 0.4, 2.9, VBN_X + 0.4, 3.7, "M2", "M3")
+    side.box("M3", VBN_X - 0.4, 0, VBN_X + 0.4, 3.7)
+    side.box("M3", SPINE_X - 0.4, 4.6, VBN_X + 0.6, 43.0)
+    side.box("M2", tie.right, tie.bottom, SPINE_X + 0.4, tie.top)
+    side.via(SPINE_X - 0.4, tie.bottom, SPINE_X + 0.4, tie.top, "M2", "M3")
     side.box("M3", SPINE_X - 0.4, 0, SPINE_X + 0.4, GND_TOP[1])
     side.via(SPINE_X - 0.4, GND_TOP[0], SPINE_X + 0.4, GND_TOP[1], "M3", "M5")
+    side.box("M3", 30.0, 38.0, 31.7, tie.top)
+    side.via(30.0, tie.bottom, 31.7, tie.top, "M2", "M3")
 
     # Degeneration to the tails: C1's to this side's tail on Metal4, C2's (the other cell's) across the axis
     own = ends[C1]
     side.via(own.left + 0.1, own.bottom, own.right - 0.1, own.top, "M1", "M4")
     middle = own.center().x
     side.box("M4", middle - 0.4, TAIL_BAR[0], middle + 0.4, own.top)
-    side.box("M4", middle - 0.4, TAIL_BAR[0], TAIL_X - 0.6, TAIL_BAR[1])
-    side.via(TAIL_X - 1.4, TAIL_BAR[0], TAIL_X - 0.6, TAIL_BAR[1], "M2", "M4")
+    side.box("M4", middle - 0.4, TAIL_BAR[0], C2 + 9.4, TAIL_BAR[1])
+    side.via(C2 + 8.6, TAIL_BAR[0], C2 + 9.4, TAIL_BAR[1], "M2", "M4")
     leaving, arriving = crossing(sign, C2 + 6.6, 0.6)
     other = ends[C2]
     side.via(leaving - 0.3, other.bottom, leaving + 0.3, other.top, "M1", "M3")
@@ -332,11 +357,11 @@ def bias_leg(sign, length):
     side.box("M5", -43.8, 7.0, plate.left - 0.6, 8.5)
     side.via(-43.8, 7.0, -43.2, 8.5, "M1", "M5")
 
-    # Resistor drawn along x above the capacitor, one end up to the vcc line
+    # Resistor drawn along x above the capacitor, one end up to the vcc line on Metal3 over the tail
     left, right = side.resistor(2, length, -1.0, 40.5, 1)
     supply = left if sign > 0 else right
-    side.box("M1", supply.left, supply.bottom, supply.right, VCC_Y[1])
-    side.via(supply.left, VCC_Y[0], supply.right, VCC_Y[1], "M1", "M3")
+    side.via(supply.left, supply.bottom + 0.1, supply.right, supply.top - 0.1, "M1", "M3")
+    side.box("M3", supply.left, supply.bottom + 0.1, supply.right, VCC_Y[1])
     return plate, right if sign > 0 else left
 
 
