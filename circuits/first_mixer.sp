@@ -16,9 +16,10 @@ xq5 em_p rf_p deg_p gnd npn13G2 Nx=2 $ RF pair, two emitters for lower rb
 xq6 em_n rf_n deg_n gnd npn13G2 Nx=2
 xre1 deg_p tail gnd rppd w=2u l=0.76u b=0 $ 133 ohm, 0.1 V of degeneration
 xre2 deg_n tail gnd rppd w=2u l=0.76u b=0
-* Four fingers of 37.5 um rather than 30 of 5 um: each finger is a device in the
-* extracted netlist that every whole-chip run carries.
-xmt tail tail_gate gnd gnd sg13_hv_nmos w=150u l=1u ng=4 ad=28.5p as=39.75p pd=151.5u ps=227.1u $ 15 units, 1.5 mA
+* One finger of 150 um rather than 30 of 5 um: each finger is a device in the
+* extracted netlist that every whole-chip run carries, and a DC sink does not
+* mind the resistance of the long gate.
+xmt tail tail_gate gnd gnd sg13_hv_nmos w=150u l=1u ng=1 ad=51p as=51p pd=300.7u ps=300.7u $ 15 units, 1.5 mA, one finger
 .ends first_mixer_cell
 
 .subckt first_mixer vcc gnd vbn rf_p rf_n loi_p loi_n loq_p loq_n if1i_p if1i_n if1q_p if1q_n
@@ -29,12 +30,12 @@ xcrf2 rf_n rfb_n cap_cmim w=26u l=26u
 xrrf1 vrf rfb_p gnd rppd w=1u l=7.5u b=0 $ 2 kohm, keeps the RF pin impedance high
 xrrf2 vrf rfb_n gnd rppd w=1u l=7.5u b=0
 xrb1 vcc vrf gnd rppd w=2u l=38u b=0 $ 5 kohm, 1.0 V at 200 uA
-xmb1 vrf vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=25u ps=37u $ 2 units, 200 uA
+xmb1 vrf vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u $ 2 units, 200 uA, one finger as a DC sink
 xcb1 vrf gnd cap_cmim w=30u l=30u $ 1.35 pF decoupling
 
 * Quad base bias at vcc - 0.4 V, so the LO peak sits 0.1 V under vcc
 xrb2 vcc vq gnd rppd w=2u l=15.1u b=0 $ 2 kohm, 0.4 V at 200 uA
-xmb2 vq vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=25u ps=37u $ 2 units
+xmb2 vq vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u $ 2 units, one finger as a DC sink
 xcb2 vq gnd cap_cmim w=30u l=30u
 
 * LO coupling into the quads
