@@ -95,7 +95,7 @@ Ports
      - high starts the test sequence; low holds the sequencer in reset and the test path off
    * - tclk
      - in (vdig)
-     - test clock, 50 MHz at most
+     - test clock, 66.7 MHz at most
    * - test_pin
      - out
      - analog test pin, into 10 pF and 100 kohm on the tester
@@ -151,7 +151,7 @@ run by ``make test`` in CI:
      - View
    * - chain
      - the whole chip with both LOs through their quadrature networks: the desired channel
-       (250 ns), the first image (300 ns) and the second image (500 ns), each tone's 10 MHz
+       (250 ns), the first image (300 ns) and the second image (600 ns), each tone's 10 MHz
        amplitude at the IF load by a whole-period DFT
      - extracted
    * - stack
@@ -173,7 +173,8 @@ run by ``make test`` in CI:
        model; 40 samples with fixed seeds at 2.7 V and -40 C, and the nominal deck at each corner
      - model on extracted-core parameters
    * - model
-     - the mismatch deck and the chain's desired and first-image runs at tt
+     - the mismatch deck with LO1 running through its second stage, the chain's desired run
+       and a 500 ns first-image run, at tt
      - model and extracted
    * - logic
      - the sequencer testbench around the chip model, and the reset test on the RTL and the
@@ -185,8 +186,8 @@ run by ``make test`` in CI:
 
 
 Each figure is marked with its view. "Extracted" means the whole chain in ngspice with the
-second mixer and the polyphase filter from their extracted layouts and the other blocks from
-their schematics, with estimated wire loads and junction areas. "Model" means the chip model
+LO1 network, both mixers and the polyphase filter from their extracted layouts and the other
+blocks from their schematics, with estimated wire loads and junction areas. "Model" means the chip model
 with its parameters from block runs of the same netlists at the same corner. "Logic" means
 Icarus and OpenROAD.
 
@@ -496,10 +497,11 @@ was ruled out; the rest has not been traced (design notes).
 Layout
 ------
 
-The second mixer's four cores and the polyphase filter are drawn by klayout.db scripts
-(layout/second_mixer.py, layout/polyphase.py) with the kit's PCells; the pictures come from
-``make pictures``. In the CI run on commit 8f1a43f both passed the kit's DRC and matched their
-schematics in LVS.
+The LO1 quadrature network, the first mixer, the second mixer's four cores and the polyphase
+filter are drawn by klayout.db scripts (layout/CELL.py) with the kit's PCells; the pictures
+come from ``make pictures``. The blocks that are not drawn (bias, LO2 network, IF buffer and
+test mux) are simulated from their schematics with estimated wire loads. In the CI run on
+commit FINAL_COMMIT every drawn block passed the kit's DRC and matched its schematic in LVS.
 
 .. list-table::
    :header-rows: 1
@@ -507,6 +509,17 @@ schematics in LVS.
    * - Block
      - Area
      - Matching drawn
+   * - lo1_quadrature
+     - 26,583 um2
+     - each phase of both rings one slice, drawn once and placed four times, so every rsil and
+       MIM has the same shape, orientation and neighbours; stubs that cross their whole channel
+       close the ring with no short link; mirrored limiters; four equal output lanes with ground
+       on both sides
+   * - first_mixer
+     - 17,928 um2
+     - the Q cell mirrored from the I cell about the RF axis; the four RF-pair transistors in a
+       common-centroid 2 x 2; ground walls between the LO couplers, the RF coupler and the
+       loads; the IF1 lanes leave in the second mixer's order
    * - second_mixer
      - 68,083 um2
      - four mirrored quadrants, the IF1 I cores and the IF1 Q cores each on a diagonal, so a
@@ -518,6 +531,10 @@ schematics in LVS.
      - a grounded fence beside every MIM and grounded Metal2 columns between node families;
        every stub crosses the whole channel, so each phase crosses the same tracks; bottom
        plates on the stage inputs
+
+.. image:: lo1_quadrature_layout.png
+
+.. image:: first_mixer_layout.png
 
 .. image:: second_mixer_layout.png
 

@@ -496,6 +496,30 @@ error of the section above; it now sets the trapezoidal rule again after the res
 61.48 dB at tt and 64.18 dB at ss_cold (`signoff sim ... mismatch --samples 0`). A sample now
 takes 31 to 35 s at -40 C (CI run on commit 8f1a43f) against 22 s with the one run.
 
+Model against the chain with the drawn front end
+------------------------------------------------
+
+With the LO1 network and the first mixer drawn, the LO1 quadrature error at the mixer fell
+from about 0.29 to 0.04 degree, and the first image at tt rose to about 72 dB. The convergence
+study on commit 81d876f (`make convergence`, tt, four drawn blocks) read the 800 ns reference's
+first image at 67.34, 70.71, 71.63, 71.98, 72.04 and 71.97 dB over 100 ns windows from 200 to
+700 ns. The chain bench's 300 ns run read 66.96 dB. That is the residue of the loaded
+polyphase's slow mode, which no longer lies 20 dB under the leak. The chain's own rows only
+need the first image to 1 dB where it reads under 60 dB, so the chain bench keeps its 300 ns
+run, but the model bench now runs its own first image for 500 ns and reads it from 400 ns.
+
+The model then still read 74.26 dB against the chain's settled 72.0 dB. The parameter deck was
+not the cause: its first stage read 74.30, 74.49 and 74.48 dB by the trapezoidal rule at 3 and
+2 ps and by gear at 2 ps. The deck measures the second stage with LO1 at rest, while in the
+chain the 5.4 GHz feedthrough on the IF1 nodes runs through the second-stage cores. With LO1
+left on through that run (5 ps steps, everything else as before) the model read 72.21 dB on
+the first image and 66.12 dB on the second, against 72.0 and 66.8 dB in the reference (all at
+tt, commit 81d876f, outside CI). The model bench now measures its second stage with LO1
+running. That run costs about 85 s of ngspice CPU against 9 s, so the mismatch samples and the
+nominal decks keep LO1 at rest. The term is about 1e-4 of the path gain, against the 0.08
+that the 28 dB yield threshold allows. This is also the first candidate for the model's
+optimistic first image at ss_cold, which has not been checked.
+
 Where a block slip moves the model
 ----------------------------------
 

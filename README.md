@@ -8,9 +8,9 @@ double quadrature to a 10 MHz low IF. The double-quadrature sum rejects the firs
 image (5.88 GHz, which arrives at 10 MHz in the opposite sequence). The LO quadratures come from
 two-stage RC-CR rings with limiting buffers, never from ideal sources. A SystemVerilog sequencer
 steps a test mux through the I path, the Q path and their sum onto one analog pin, so a tester
-can read the gain and phase split of the first stage. The second-stage quad and the polyphase
-filter are drawn by klayout.db scripts with the kit's PCells, and every row simulates them from
-their extraction.
+can read the gain and phase split of the first stage. The LO1 quadrature network, the first
+mixer, the second-stage quad and the polyphase filter are drawn by klayout.db scripts with the
+kit's PCells, and every row simulates them from their extraction.
 
 ```
 rf_p/n --+--> first_mixer (I: LO1 I) --if1i--+--> second_mixer --if2i--> polyphase --> if_buffer --> if_p/n
@@ -96,7 +96,8 @@ estimated from the 8-core run and has not been run on 2 cores.
 | Command | What it does |
 |---|---|
 | `make chain` | The main job: the whole chain at the typical corner (desired channel and both images) |
-| `make test` | The tests: the measurement unit tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | The tests: installs the Python packages (`make setup`), runs the measurement unit tests, then `signoff run` on every configuration in signoff/ |
+| `make setup` | The Python packages that the scripts and tests import (requirements.txt), by pip |
 | `make layout` | The drawn blocks' GDS in build/layout/ |
 | `make pictures` | The layout pictures in doc/ |
 | `make capacitances` | The extracted net capacitances of the drawn blocks, by phase |
@@ -108,9 +109,12 @@ estimated from the 8-core run and has not been run on 2 cores.
 | `make plots` | The datasheet curves in doc/, from the sweeps and a whole sign-off run (`SIGNOFF_RUN=...`) |
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice 45,
-Icarus Verilog, Yosys, OpenROAD with its flow scripts, KLayout, Magic, Netgen and the IHP SG13G2
-PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
-on the pending list, signoff/pending, which CI prints.
+Icarus Verilog, Yosys, OpenROAD with its flow scripts, KLayout, Magic, Netgen, the IHP SG13G2
+PDK under `$PDK_ROOT`, GNU make, Python 3 and pip. On a fresh machine that has these, `make test`
+is the whole set-up: it installs pytest, numpy, matplotlib and the klayout module from
+requirements.txt before it runs anything, and .ci/run calls it the same way. Only a run whose
+last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the
+pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
