@@ -191,7 +191,7 @@ blocks from their schematics, with estimated wire loads and junction areas. "Mod
 with its parameters from block runs of the same netlists at the same corner. "Logic" means
 Icarus and OpenROAD.
 
-.. list-table:: Electrical characteristics (CI run on commit 8f1a43f)
+.. list-table:: Electrical characteristics (CI run on commit 2b134a2)
    :header-rows: 1
 
    * - Parameter
@@ -204,48 +204,48 @@ Icarus and OpenROAD.
      - View
    * - Conversion gain, RF pins to IF load
      - all corners
-     - 13.73
-     - 15.11
-     - 15.59
+     - 13.34
+     - 14.71
+     - 15.19
      - dB
      - at least 8
      - extracted
    * - First-image (4.9 GHz) rejection
      - all corners
-     - 61.73
-     - 62.16
-     - 64.20
+     - 64.35
+     - 65.62
+     - 65.62
      - dB
      - at least 30
      - extracted
    * - Second-image (5.88 GHz) rejection
      - all corners
-     - 50.33
-     - 71.88
-     - 71.88
+     - 49.55
+     - 68.15
+     - 68.15
      - dB
      - at least 30
      - extracted
    * - Lesser of the two image rejections
      - tt
      -
-     - 62.16
+     - 65.62
      -
      - dB
      - at least 30
      - extracted
    * - Largest npn13G2 Vce in a Gilbert stack
      - 3.6 V, 125 C, each process
-     - 0.824
-     - 0.923
-     - 1.033
+     - 0.823
+     - 0.922
+     - 1.032
      - V
      - at most 1.5
      - extracted
    * - Supply current, LOs running, test mode off
      - tt, 3.3 V
      -
-     - 22.51
+     - 21.86
      -
      - mA
      - at most 30
@@ -253,7 +253,7 @@ Icarus and OpenROAD.
    * - Input IP3, two tones near 5.9 GHz (stretch)
      - tt
      -
-     - -7.17
+     - -6.84
      -
      - dBm
      - at least -10
@@ -261,7 +261,7 @@ Icarus and OpenROAD.
    * - Test-pin gain split minus direct measurement
      - tt, worse of balanced and skewed
      -
-     - 0.0026
+     - 0.0015
      -
      - dB
      - at most 0.2
@@ -269,7 +269,7 @@ Icarus and OpenROAD.
    * - Test-pin phase split minus direct measurement
      - tt, worse of balanced and skewed
      -
-     - 0.096
+     - 0.21
      -
      - degree
      - at most 1
@@ -284,24 +284,24 @@ Icarus and OpenROAD.
      - model on extracted-core parameters
    * - Model first-image rejection without mismatch
      - all corners
-     - 61.48
-     - 61.48
-     - 64.18
+     - 65.59
+     - 69.71
+     - 69.71
      - dB
      - at least 30
      - model
    * - Model second-image rejection without mismatch
      - all corners
-     - 49.44
-     - 67.08
-     - 67.08
+     - 49.55
+     - 69.89
+     - 69.89
      - dB
      - at least 30
      - model
    * - Model first-image rejection minus transistor value
      - tt
      -
-     - 0.68
+     - 0.83
      -
      - dB
      - at most 2
@@ -322,29 +322,36 @@ Icarus and OpenROAD.
      -
      - 0
      - logic
-   * - Setup and hold slack, 50 MHz tclk, 5 % derate
+   * - Setup and hold slack, 66.7 MHz tclk, 5 % derate
      - worse of slow and fast Liberty
      -
-     - 14.02; 0.145
+     - 9.02; 0.145
      -
      - ns
      - at least 0
      - logic
 
 Min and max are the least and greatest over ss_cold, tt and ff_hot, and typ is tt. All of them
-come from the CI run on commit 8f1a43f (``.ci/run`` in a fresh clone, 22 December 2026), whose
-verdict on every configuration was SIGNOFF PASS. At ss_cold the first image settles to about
-61 dB in a 500 ns run, 0.8 dB under the bench's reading (design notes, model against the
-chain). Both image rejections are least at ss_cold and the gain at ff_hot. The second image
-at the two extreme corners follows the polyphase filter, whose own sequence rejection at
+come from the CI run on commit 2b134a2 (``.ci/run`` in a fresh clone, 22 December 2026), in
+which every row of the chip met its limit with the LO1 network and both mixers drawn. With the
+front end drawn the first image lies near 70 dB, under the residue of the loaded polyphase's
+slow mode in the chain bench's 300 ns run, so the chain's first-image figures are that floor.
+The 800 ns reference settles to 72.0 dB at tt (design notes, model against the chain with the
+drawn front end). The second image is least at ss_cold and the gain at ff_hot. The second
+image at the two extreme corners follows the polyphase filter, whose own sequence rejection at
 10 MHz falls from 76.1 dB at tt to 49.7 dB at ff_hot in its block configuration
-(signoff/polyphase.toml, same run) as its poles move with the passives.
+(signoff/polyphase.toml) as its poles move with the passives.
 
 .. image:: corners.png
 
-The second image at tt reads 71.9 dB in the chain bench's window and settles to 67.2 dB in
-an 800 ns run (design notes, convergence study, ``make convergence`` on commit 4c8cc66). At
-ss_cold and ff_hot, where it is low enough to matter, it has settled by the bench's window.
+The corner curves above and the mismatch histogram below were drawn by ``make plots`` from the
+CI run on commit 8f1a43f, with the second mixer and the polyphase filter drawn and the front end
+still schematic; they have not been redrawn from the run on commit 2b134a2. The channel and
+sensitivity curves come from ``make sweeps`` on commit 6f286b8, also before the front end was
+drawn.
+
+The second image is read from 500 ns. At ss_cold it reads 49.45 dB there against 49.25 dB
+settled in an 800 ns run, and at tt 67.8 dB against 66.8 dB (design notes, convergence study).
 
 Rejection across the channel
 ----------------------------
@@ -384,14 +391,13 @@ Mismatch
 .. image:: mismatch.png
 
 The mismatch bench draws 40 samples with fixed seeds at the typical process, 2.7 V and -40 C,
-simulates the signal path once a sample (benches/mismatch.sp, second mixer and polyphase filter
-from their extracted layouts) and takes both rejections from the chip model. In the CI run on
-commit 8f1a43f all 40 samples reached 28 dB on both images (the row asks for 38). The first
-image ranged from 29.9 to 67.9 dB (median 42.2 dB) and the second from 35.8 to 68.5 dB (median
-50.7 dB). The LO1 I/Q phase ranged from 88.94 to 90.75 degrees (standard deviation 0.52
-degree), and the gain from 15.29 to 15.93 dB. In the least sample on the first image (29.9 dB)
-the two first-stage paths differ by 0.38 dB in gain, which alone leaves about 33 dB, and lie
-90.27 degrees apart.
+simulates the signal path once a sample (benches/mismatch.sp, the four drawn blocks from their
+extracted layouts) and takes both rejections from the chip model. In the CI run on commit
+2b134a2 all 40 samples reached 28 dB on both images (the row asks for 38). The first image
+ranged from 33.6 to 57.6 dB (median 42.2 dB) and the second from 38.0 to 69.1 dB (median
+49.2 dB). The LO1 I/Q phase ranged from 89.05 to 90.91 degrees (standard deviation 0.45
+degree), and the gain from 14.95 to 15.53 dB. In the least sample on the first image (33.6 dB)
+the two first-stage paths differ by 0.24 dB in gain and lie 90.43 degrees apart.
 
 Test mode
 ---------
@@ -455,18 +461,18 @@ The parameters come from one deck of the whole signal path (benches/mismatch.sp)
 transients of the first stage, one with the desired channel and one with the first image, both
 read at their 500 MHz IF1, a 130 ns transient of the second stage driven in quadrature on both
 sidebands, and an .ac run of the load network for each IF2 current pattern.
-The mismatch bench runs it once a sample; the model bench runs it at tt beside the chain's
-desired and first-image transients and compares the two first-image rejections.
+The mismatch bench runs it once a sample with LO1 at rest through the second-stage run. The
+model bench runs it at tt with LO1 running through that run as well, since the 5.4 GHz
+feedthrough on the IF1 nodes moves the first image by about 2 dB near 72 dB, and compares the
+model's first-image rejection with a 500 ns chain run read from 400 ns.
 
-In the CI run on commit 8f1a43f the model bench read the first image at 61.48 dB from the model
-and 62.16 dB from the chain at tt, 0.68 dB apart against the 2 dB that the agreement row allows,
-and the gain at 14.90 against 15.11 dB; its decks took 347 s of ngspice CPU. The chain's 800 ns
-reference reads the first image at 61.62 dB at tt (design notes, convergence study, ``make
-convergence`` on commit 4c8cc66). The same
-run's nominal mismatch decks and chain runs at the other corners compare as follows (the
-agreement row is held at tt only):
+In the CI run on commit 2b134a2 the model bench read the first image at 70.21 dB from the
+model and 69.38 dB from the chain at tt, 0.83 dB apart against the 2 dB that the agreement row
+allows; its decks took 622 s of ngspice CPU. The same run's nominal mismatch decks (LO1 at
+rest in the second stage) and chain runs compare as follows. The chain's first-image figures
+here are the floor of its 300 ns run, and the agreement row is held at tt only:
 
-.. list-table:: Model without mismatch against the chain (CI run on commit 8f1a43f)
+.. list-table:: Model without mismatch against the chain (CI run on commit 2b134a2)
    :header-rows: 1
 
    * - Corner
@@ -475,24 +481,23 @@ agreement row is held at tt only):
      - Second image, model
      - Second image, chain
    * - ss_cold
-     - 64.18 dB
-     - 61.73 dB
-     - 49.44 dB
-     - 50.33 dB
+     - 65.59 dB
+     - 64.35 dB
+     - 49.55 dB
+     - 49.55 dB
    * - tt
-     - 61.48 dB
-     - 62.16 dB
-     - 67.08 dB
-     - 71.88 dB (67.2 dB settled)
+     - 69.71 dB
+     - 65.62 dB
+     - 69.89 dB
+     - 68.15 dB
    * - ff_hot
-     - 63.53 dB
-     - 64.20 dB
-     - 50.90 dB
-     - 50.55 dB
+     - 68.90 dB
+     - 65.54 dB
+     - 50.85 dB
+     - 50.69 dB
 
-At ss_cold the model reads the first image 2.5 dB above the chain, whose own reading there is
-about 0.8 dB high, so the model is about 3.3 dB above the chain's settled value. Both figures are residues under 0.1 % of the desired tone. The first stage
-was ruled out; the rest has not been traced (design notes).
+The model's optimistic first image at ss_cold, traced on the two-block drawing to about 3 dB,
+has not been traced further; the LO1 feedthrough term above is the first candidate.
 
 Layout
 ------
@@ -544,7 +549,7 @@ Sign-off
 --------
 
 ``make test`` runs the unit tests and then ``signoff run`` on each configuration in signoff/.
-Only a run whose last line is SIGNOFF PASS is signed off. In the CI run on commit 8f1a43f all
-three configurations (the chip, and the drawn second mixer and polyphase filter on their own,
-with DRC, LVS and extraction) ended in SIGNOFF PASS, with all three planted faults of the chip
-caught and signoff/pending empty.
+Only a run whose last line is SIGNOFF PASS is signed off. The run pinned to two cores on commit
+e4280cb is recorded in the design notes with its verdict for each of the five configurations
+(the chip, and the four drawn blocks on their own with DRC, LVS and extraction).
+signoff/pending holds one item of the project's own, the cost of the proof.

@@ -346,6 +346,64 @@ signoff/first_mixer.toml`, commit 5ed2e3d). The IF1 nets of I and Q agree to 0.0
 quad bases to 0.03 fF; the largest I/Q difference is 0.15 fF at the crossing of the emitter
 lines.
 
+Cost of the proof with the front end drawn
+------------------------------------------
+
+The base is the signed-off commit 01504e3, run by `.ci/run` in a fresh clone on this 8-core
+machine with nothing else running: 108.7 CPU-minutes and 18 min 20 s. Its ngspice time went
+to the chain (731, 1257 and 718 s at tt, ss_cold and ff_hot), the 40 mismatch samples (1537 s,
+38 s each), the testpin bench (1214 s), the model bench (356 s) and iip3 (248 s). A whole-chip
+transient costs about 5 ms of CPU a time point at tt, and most runs sit on their step cap, so
+the cost follows the run length, the cap and the integration method. What was tried, each on
+one bench at one corner unless named:
+
+- The second-image run by the trapezoidal rule at its 10 ps cap took 253 s against gear's 459
+  s at tt (50,009 against 64,818 steps) and 459 against 756 s at ss_cold, and read the second
+  image within 0.04 dB of gear at 3 ps over the same window at ss_cold (50.24 against
+  50.28 dB). Kept.
+- iip3 by the trapezoidal rule at a 10 ps cap read -7.1656 dBm against -7.1657 dBm by gear at
+  7 ps, with 40,009 steps against 57,154. Kept.
+- The test clock at 80 MHz (696 ns runs) read the phase split 0.47 degree off the direct
+  value, because the I reading began 130 ns after test_en while the tails switched by test
+  mode were still settling. At 66.7 MHz (818 ns runs, each reading 137.5 ns into its window)
+  it reads 0.13 to 0.21 degree against 0.10 at 50 MHz. Kept, with the flow timed at 15 ns
+  (setup slack 9.02 ns).
+- The desired run at a 20 ps cap took 21,608 steps against 25,009 and moved the gain by
+  0.06 dB; the first-image run at a 7 ps cap moved the first image by 2.5 dB; the first-image
+  run at reltol 3e-4 took as many steps as at 1e-4, since its 5 ps cap holds it; the
+  second-image run at a 20 ps cap saved nothing (43,209 steps, 242 s). None kept.
+- The extraction turns each MOS gate finger into a device. A 60 ns desired run at tt took
+  29.6 s, and 26.0 s with the second mixer's 18 tail and sink fingers merged into 6 devices
+  (both at once, so under the same load); tying its 60 floating rppd body nets to ground saved
+  1 %. The mixers' tails and bias sinks are now single fingers: 16 to 4 MOS devices in the first
+  mixer and 28 to 10 in the second. The kit's model gives a single wide finger about 4 % less
+  current than four narrower ones at the same gate voltage, so the tails now sink 1.06 mA
+  (second mixer, 1.1 mA budget) and 1.38 mA (first mixer, 1.5 mA budget; four fingers had given
+  1.44 mA, and the schematic's 30 fingers 1.53 mA), which the gain and IIP3 rows absorb. In
+  the LO1 network single fingers carried up to 1.3 mA in one Metal1 strip and lengthened the
+  output lanes by 97 um, so that block keeps four fingers.
+- The second-image run at ss_cold read 1.0 dB optimistic from 400 ns (gear read it 1.08 dB
+  off, outside the study's 1 dB, on the signed-off commit), so it now runs 600 ns and reads
+  from 500 ns: 49.45 dB against the reference's settled 49.25 dB. That costs 20 % of the run.
+- The model bench's own 500 ns first-image run and its second stage with LO1 running (above)
+  cost 266 s more than before.
+
+The CI run on commit 2b134a2 (four drawn blocks, 8 cores) took 102.0 CPU-minutes and 18 min
+17 s, 93.8 % of the base. The chain went from 2706 to 2228 s, the testpin bench from 1214 to
+1116 s and iip3 from 248 to 208 s, while the model bench went from 356 to 622 s and the
+mismatch samples stayed at 1537 s, the drawn front end's cost and the single-finger mixer
+sinks cancelling there. The 80 % aim is not met and stays on the pending list. What is left:
+the mismatch samples carry the whole chip for 160 ns each, the test mux's 62 MOS devices sit
+in every whole-chip run although test mode is off, and the LO1 network's 28 MOS fingers.
+
+The convergence study was run on the new settings at tt on commit 81d876f (four drawn blocks,
+mixer sinks still four fingers) and at ss_cold on the bench settings with the second image by
+the trapezoidal rule and the two earlier drawn blocks (commit b39f65f with its working tree);
+both read converged. At tt the bench read the gain 0.023 dB from the reference and the second
+image at 67.8 against 66.8 dB. At ss_cold it read the gain 0.065 dB off, the first image at
+61.73 against 60.60 dB and the second image at 50.24 against 49.25 dB from 400 ns, which led
+to the 500 ns reading above.
+
 Convergence study of the chain bench
 ------------------------------------
 

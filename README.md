@@ -23,73 +23,88 @@ test_en, tclk --> sequencer (SystemVerilog, d_cosim in the benches) ---------+
 
 ## Results
 
-The figures come from the CI run of 22 December 2026 on commit 8f1a43f (`.ci/run` in a fresh
-clone, 8 cores), whose verdict on every configuration was SIGNOFF PASS, with signoff/pending
-empty and all three planted faults of the chip caught. "Extracted core" means that
-second_mixer and polyphase are simulated from their extracted layouts and the other blocks from
+The figures come from the CI run of 22 December 2026 on commit 2b134a2 (`.ci/run` in a fresh
+clone, 8 cores), in which every row of the chip met its limit with four blocks drawn. That run
+ended SIGNOFF FAIL on its planted half_ring_capacitor fault, whose patch had left the capacitor
+unconnected, and stopped there; commit e4280cb mends the patch and changes nothing else. "Extracted
+core" means that lo1_quadrature, first_mixer, second_mixer and polyphase are simulated from
+their extracted layouts and the other blocks (bias, lo2_quadrature, if_buffer, test_mux) from
 their schematics with estimated wire loads and junction areas. doc/datasheet.rst gives every
 corner, the model's figures and the curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lesser of the two image rejections, typical | at least 30 dB | 62.2 dB | tt | met, extracted core |
-| First-image (4.9 GHz) rejection | at least 30 dB | 61.7 dB | ss_cold (62.2 dB at tt, 64.2 dB at ff_hot) | met, extracted core |
-| Second-image (5.88 GHz) rejection | at least 30 dB | 50.3 dB | ss_cold (50.6 dB at ff_hot, 71.9 dB at tt) | met, extracted core |
-| Voltage conversion gain, RF pins to IF load | at least 8 dB | 13.7 dB | ff_hot (15.1 dB at tt, 15.6 dB at ss_cold) | met, extracted core |
+| Lesser of the two image rejections, typical | at least 30 dB | 65.6 dB | tt | met, extracted core |
+| First-image (4.9 GHz) rejection | at least 30 dB | 64.3 dB | ss_cold (65.6 dB at tt, 65.5 dB at ff_hot) | met, extracted core |
+| Second-image (5.88 GHz) rejection | at least 30 dB | 49.5 dB | ss_cold (50.7 dB at ff_hot, 68.2 dB at tt) | met, extracted core |
+| Voltage conversion gain, RF pins to IF load | at least 8 dB | 13.3 dB | ff_hot (14.7 dB at tt, 15.2 dB at ss_cold) | met, extracted core |
 | Largest npn13G2 Vce in a Gilbert stack | at most 1.5 V | 1.03 V | ss_cold at 3.6 V, 125 C | met, extracted core |
-| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 29.9 and 35.8 dB) | met, model on extracted-core parameters |
-| Test-pin gain split against direct measurement | at most 0.2 dB | 0.003 dB | tt, worse of balanced and skewed | met, extracted core |
-| Test-pin phase split against direct measurement | at most 1 degree | 0.10 degree | tt, worse of balanced and skewed | met, extracted core |
-| Supply current at 3.3 V | at most 30 mA | 22.5 mA | tt | met, extracted core |
-| Input IP3 (stretch) | at least -10 dBm | -7.2 dBm | tt | met, extracted core |
-| Model first-image rejection against transistors | within 2 dB | 0.68 dB | tt (61.48 dB model, 62.16 dB chain) | met, model and extracted core |
-| Model first-image rejection without mismatch (own row) | at least 30 dB | 61.5 dB | tt (64.2 dB at ss_cold, 63.5 dB at ff_hot) | met, model |
-| Model second-image rejection without mismatch (own row) | at least 30 dB | 49.4 dB | ss_cold (50.9 dB at ff_hot, 67.1 dB at tt) | met, model |
+| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 33.6 and 38.0 dB) | met, model on extracted-core parameters |
+| Test-pin gain split against direct measurement | at most 0.2 dB | 0.002 dB | tt, worse of balanced and skewed | met, extracted core |
+| Test-pin phase split against direct measurement | at most 1 degree | 0.21 degree | tt, worse of balanced and skewed | met, extracted core |
+| Supply current at 3.3 V | at most 30 mA | 21.9 mA | tt | met, extracted core |
+| Input IP3 (stretch) | at least -10 dBm | -6.8 dBm | tt | met, extracted core |
+| Model first-image rejection against transistors | within 2 dB | 0.83 dB | tt (70.21 dB model, 69.38 dB chain) | met, model and extracted core |
+| Model first-image rejection without mismatch (own row) | at least 30 dB | 65.6 dB | ss_cold (69.7 dB at tt, 68.9 dB at ff_hot) | met, model |
+| Model second-image rejection without mismatch (own row) | at least 30 dB | 49.5 dB | ss_cold (50.9 dB at ff_hot, 69.9 dB at tt) | met, model |
 | Sequencer bench errors, reset unknowns, flow violations | 0 each | 0, 0, 0 | RTL, gate netlist, stock flow | met, logic |
-| Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 14.02 ns and 0.145 ns | 50 MHz tclk | met, logic |
+| Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 9.02 ns and 0.145 ns | 66.7 MHz tclk | met, logic |
 
-The second image at tt reads 72 dB over the bench's window and settles to 67 dB in an 800 ns
-run; the design notes keep that convergence study, against a reference by gear at 3 ps. The
-first-image runs take the trapezoidal rule, since gear at a 5 ps cap misread them by up to
-5 dB (design notes). The skewed test-pin case loads if2q with a kit resistor and capacitor, a
-true split of 0.92 dB and 86.9 degrees.
+With the front end drawn the first image lies near 70 dB, under the residue of the loaded
+polyphase's slow mode in the chain bench's 300 ns run, so the chain's first-image figures are
+that floor, not the settled value (72.0 dB at tt in an 800 ns reference before the mixer
+tails became single fingers). The chain's rows only need 1 dB of accuracy below 60 dB, which
+holds. The model bench reads its own first image from 400 ns, and measures the second stage
+with LO1 running (design notes, model against the chain with the drawn front end). The second
+image is read from 500 ns, where it is within 0.2 dB of its settled value at ss_cold. The
+test clock is 66.7 MHz, which keeps the 16-cycle windows and shortens the testpin runs from
+980 to 818 ns; the readout's phase error rose from 0.10 to 0.21 degree, because each reading
+now starts 137.5 ns after its window opens instead of 215 ns. The skewed test-pin case loads
+if2q with a kit resistor and capacitor, a true split of 0.92 dB and 87.0 degrees.
 
-The drawn blocks have configurations of their own, which both end in SIGNOFF PASS:
+Each drawn block has a configuration of its own, with DRC, LVS, one row on the block alone and
+a planted layout fault that LVS catches. Each ended in SIGNOFF PASS in `signoff run` on the
+commit named beside it:
 
-| Block | DRC | LVS | Row | Worst | Area |
-|---|---|---|---|---|---|
-| second_mixer | no error | matched | larger core gain pattern B or D, at most 0.2 % | 0.003 % (ff_hot) | 68,083 um2 |
-| polyphase | no error | matched | sequence rejection at 10 MHz, at least 45 dB | 49.7 dB (ff_hot; 76.1 dB at tt) | 106,860 um2 |
+| Block | Row | Worst | Area | Run |
+|---|---|---|---|---|
+| lo1_quadrature | quadrature error at the limiter outputs, loaded by the first mixer, at most 0.5 degree | 0.167 degree (ff_hot) | 26,583 um2 | 73c516f |
+| first_mixer | first-image rejection that the pair's own split allows, one LO phase into both cells, at least 48 dB | 78.9 dB (ss_cold) | 17,928 um2 | ef39ec0 |
+| second_mixer | larger core gain pattern B or D, at most 0.2 % | 0.005 % (ff_hot) | 68,083 um2 | b20ff11 |
+| polyphase | sequence rejection at 10 MHz, at least 45 dB | 49.7 dB (ff_hot; 76.1 dB at tt) | 106,860 um2 | 8f1a43f |
 
+![LO1 quadrature network](doc/lo1_quadrature_layout.png)
+![first mixer](doc/first_mixer_layout.png)
 ![second mixer](doc/second_mixer_layout.png)
 ![polyphase filter](doc/polyphase_layout.png)
 
 ## CPU time
 
-One ngspice thread per run. The command benches report the CPU time of their ngspice processes
-and the deck benches ngspice's analysis time, both taken in the CI run above while the rest of
-it ran beside them.
+CPU time differs by more than two times between machines, so the cost is held as a ratio
+against the signed-off commit 01504e3, run by `.ci/run` in a fresh clone beside a copy of
+shared/ with an empty HOME on the same 8-core machine, one run after the other, with nothing
+else running. The aim is 80 % of that base. One ngspice thread per run; the command benches
+report the CPU of their ngspice processes and the deck benches ngspice's analysis time, taken
+while the rest of the run went on beside them.
 
-| Bench | Runs | CPU |
-|---|---|---|
-| chain | 3 transients (250, 300 and 500 ns) at each of 3 corners, one at a time (two at ss_cold) | 11.0 min at tt, 19.0 min at ss_cold, 11.0 min at ff_hot |
-| testpin | 2 transients of 980 ns (balanced and skewed), at once | 19.5 min |
-| mismatch | 40 samples of one deck (two 15 ns and one 130 ns transient, two .ac), and the nominal deck at 3 corners | 31 to 35 s a sample, 21.8 min in all; 22 to 33 s a corner |
-| model | the mismatch deck and the chain's desired and first-image runs at tt | 5.8 min |
-| iip3 | 1 transient of 400 ns | 4.1 min |
-| stack | 20 ns at 3 corners | about 16 s each |
-| supply | 20 ns | 30 s |
-| flow | the sequencer through the stock OpenROAD flow | 58 s of CPU (no ngspice) |
-| logic | Icarus on the RTL and the flow's gate netlist | about 6 s (`signoff sim ... logic` alone, outside CI; no ngspice) |
-| faults | the supply, logic and mismatch benches on three faulted copies | 47 s for the check |
-| second_mixer | core balance at 3 corners, DRC, LVS, extraction and the layout fault | 16 s for the rows |
-| polyphase | sequence rejection by .ac at 3 corners, DRC, LVS, extraction and the layout fault | 3 s for the rows |
+| Bench | Base, 01504e3 | Now, 2b134a2 | What changed |
+|---|---|---|---|
+| chain, tt | 731 s | 659 s | second image by the trapezoidal rule, read from 500 ns (600 ns run) |
+| chain, ss_cold | 1257 s | 909 s | as at tt |
+| chain, ff_hot | 718 s | 660 s | as at tt |
+| testpin | 1214 s | 1116 s | two runs of 818 ns instead of 980 ns, at a 66.7 MHz test clock |
+| mismatch, 40 samples | 1537 s | 1537 s | none; the drawn front end's cost and the single-finger mixer sinks cancel |
+| mismatch, nominal at 3 corners | 82 s | 95 s | the drawn front end |
+| model | 356 s | 622 s | second stage with LO1 running (89 s), first image for 500 ns |
+| iip3 | 248 s | 208 s | the trapezoidal rule at a 10 ps cap |
+| stack, supply | 91 s | 76 s | |
+| whole run (.ci/run, every process) | 108.7 min, 18 min 20 s | 102.0 min, 18 min 17 s | 93.8 % of the base |
 
-The whole run took 99.3 CPU-minutes (as .ci/run reports them, every process it waited for) and
-16.9 minutes of wall time on 8 cores. The testpin bench is the longest single job, about 10
-minutes of wall time once it starts. On 2 cores the same work needs at least 50 minutes of
-wall time, plus whatever the scheduling of the jobs adds, inside CI's 120 minutes. This was
-estimated from the 8-core run and has not been run on 2 cores.
+The whole run is at 93.8 % of the base, short of the 80 % aim, and stays on the pending list.
+The attempts, and what each was worth, are in the design notes (cost of the proof with the
+front end drawn). The 2b134a2 run stopped after the chip configuration, before the
+lo1_quadrature, polyphase and second_mixer configurations, which take about a minute
+together. A run pinned to two cores is recorded in the design notes.
 
 ## Using it
 
@@ -102,7 +117,7 @@ estimated from the 8-core run and has not been run on 2 cores.
 | `make pictures` | The layout pictures in doc/ |
 | `make capacitances` | The extracted net capacitances of the drawn blocks, by phase |
 | `make crossings` | Every block's short bench at the crossings of process, passives, supply and temperature (about 9 CPU-minutes) |
-| `make convergence` | The chain bench against 800 ns runs by gear at 3 ps (about 52 CPU-minutes at tt; `CORNER=ff_hot` for another corner) |
+| `make convergence` | The chain bench against 800 ns runs by gear at 3 ps (about 70 CPU-minutes at tt and 80 at ss_cold; `CORNER=ss_cold` for another corner) |
 | `make flow` | The sequencer through the stock OpenROAD flow (about one CPU-minute) |
 | `make model-arguments` | The chip model's tt parameters for the sequencer testbench (benches/sequencer_model.args) |
 | `make sweeps` | The chip model across the channel and against LO quadrature and core gain errors, at tt |
