@@ -342,9 +342,12 @@ The block bench first drove the quads from a 0.45 V source, which put 0.42 V on 
 because the 0.5 pF couplers hardly divide. A 0.325 V source gives the 0.300 V that the LO1
 limiters deliver. With one LO phase into both cells, the pair's own split allows 80.4 dB of
 first-image rejection at tt, 79.7 dB at ss_cold and 80.1 dB at ff_hot (`signoff run
-signoff/first_mixer.toml`, commit 5ed2e3d). The IF1 nets of I and Q agree to 0.01 fF and the
+signoff/first_mixer.toml`, commit 5ed2e3d), and 79.6, 78.9 and 79.4 dB with the tails and
+bias sinks as single fingers (commit ef39ec0). The IF1 nets of I and Q agree to 0.01 fF and the
 quad bases to 0.03 fF; the largest I/Q difference is 0.15 fF at the crossing of the emitter
-lines.
+lines. The first single-finger drawing raised the IF1 phase-to-phase spread from 0.22 to
+0.26 fF; the tails' drain and gate connections now run under the ground spine, and the spread is
+0.18 fF.
 
 Cost of the proof with the front end drawn
 ------------------------------------------
@@ -677,6 +680,16 @@ different IF1 paths do not couple at all. The four if2 nets lie between 77.8 and
 In the polyphase filter the four phases of each node differ by at most 1.4 fF in all:
 the stage inputs carry 200.8 to 201.5 fF, the first-stage outputs 209.5 to 210.0 fF,
 the second 112.7 to 114.1 fF and the filter outputs 57.3 to 57.7 fF.
+
+The LO1 network's ring nodes, from `make capacitances` (commit 73c516f), to ground and in
+all: in0 and in180 35.44 and 35.43 fF (42.14 and 41.71 fF), the four mid nodes 5.44 to 5.48 fF
+(8.90 to 8.92 fF), the four ph nodes 24.66 to 25.04 fF (28.83 to 29.24 fF), and the four
+outputs 14.04 fF each (19.50 to 19.59 fF), with no I-to-Q coupling. Every ring node is within
+0.41 fF of its three twins. In the first mixer (commit ef39ec0) the IF1 nets carry 9.21 to
+9.38 fF to ground and 16.03 to 16.25 fF in all, I and Q mirror images to 0.01 fF, and the quad
+bases 8.92 to 10.37 fF, qi and qq within 0.03 fF of each other. In the second mixer with its
+single-finger tails (commit b20ff11) the if2 nets' spread in all grew from 3.07 to 3.16 fF,
+about 2e-5 of the 4.4 pF loads.
 
 Crossings
 ---------
