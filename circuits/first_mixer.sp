@@ -19,7 +19,7 @@ xre2 deg_n tail gnd rppd w=2u l=0.76u b=0
 * One finger of 150 um rather than 30 of 5 um: each finger is a device in the
 * extracted netlist that every whole-chip run carries, and a DC sink does not
 * mind the resistance of the long gate.
-xmt tail tail_gate gnd gnd sg13_hv_nmos w=150u l=1u ng=1 ad=51p as=51p pd=300.7u ps=300.7u $ 15 units, 1.5 mA, one finger
+xmt tail tail_gate gnd gnd sg13_hv_nmos w=150u l=1u ng=1 ad=51p as=51p pd=300.7u ps=300.7u $ 15 units, 1.38 mA at tt: one wide finger sinks 8 % under the 5 um reference fingers
 .ends first_mixer_cell
 
 .subckt first_mixer vcc gnd vbn rf_p rf_n loi_p loi_n loq_p loq_n if1i_p if1i_n if1q_p if1q_n

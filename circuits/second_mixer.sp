@@ -11,7 +11,7 @@ xq5 em_p in_p deg_p gnd npn13G2 Nx=1 $ IF1 pair
 xq6 em_n in_n deg_n gnd npn13G2 Nx=1
 xre1 deg_p tail gnd rppd w=2u l=1.28u b=0 $ 182 ohm, 0.1 V of degeneration
 xre2 deg_n tail gnd rppd w=2u l=1.28u b=0
-xmt tail tail_gate gnd gnd sg13_hv_nmos w=110u l=1u ng=1 ad=37.4p as=37.4p pd=220.7u ps=220.7u $ 11 units, 1.1 mA, one finger so it extracts as one device
+xmt tail tail_gate gnd gnd sg13_hv_nmos w=110u l=1u ng=1 ad=37.4p as=37.4p pd=220.7u ps=220.7u $ 11 units, 1.06 mA at tt, one finger so it extracts as one device
 .ends second_mixer_core
 
 .subckt second_mixer vcc gnd vbn test_hv if1i_p if1i_n if1q_p if1q_n lo2i_p lo2i_n lo2q_p lo2q_n if2i_p if2i_n if2q_p if2q_n
