@@ -478,7 +478,8 @@ the die at 60 x 62 um.
 
 Synthesis first ran with abc's delay target at 0 ps. The platform reads that target from
 an SDC line that sets clk_period or from a literal -period, and with -period $period it
-read 0. The SDC now sets clk_period, and abc gets 20000 ps.
+read 0. The SDC now sets clk_period, and abc gets the clock period (15000 ps since the test
+clock became 66.7 MHz).
 
 The kit's DRC deck, run by the flow's `make drc`, reports 15 markers on the finished block,
 all of them layer density and coverage rules over the whole die or an 800 um window. Those

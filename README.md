@@ -26,7 +26,8 @@ test_en, tclk --> sequencer (SystemVerilog, d_cosim in the benches) ---------+
 The figures come from the CI run of 22 December 2026 on commit 2b134a2 (`.ci/run` in a fresh
 clone, 8 cores), in which every row of the chip met its limit with four blocks drawn. That run
 ended SIGNOFF FAIL on its planted half_ring_capacitor fault, whose patch had left the capacitor
-unconnected, and stopped there; commit e4280cb mends the patch and changes nothing else. "Extracted
+unconnected, and stopped there. Commit e4280cb mends the patch, and the commits after it change
+only comments and documents. "Extracted
 core" means that lo1_quadrature, first_mixer, second_mixer and polyphase are simulated from
 their extracted layouts and the other blocks (bias, lo2_quadrature, if_buffer, test_mux) from
 their schematics with estimated wire loads and junction areas. doc/datasheet.rst gives every
