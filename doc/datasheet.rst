@@ -549,7 +549,8 @@ Sign-off
 --------
 
 ``make test`` runs the unit tests and then ``signoff run`` on each configuration in signoff/.
-Only a run whose last line is SIGNOFF PASS is signed off. The run pinned to two cores on commit
-e4280cb is recorded in the design notes with its verdict for each of the five configurations
-(the chip, and the four drawn blocks on their own with DRC, LVS and extraction).
+Only a run whose last line is SIGNOFF PASS is signed off. The CI run pinned to two cores on
+commit e4280cb ended SIGNOFF PASS on all five configurations (the chip, and the four drawn
+blocks on their own with DRC, LVS and extraction), with all three planted faults of the chip
+and the four layout faults caught.
 signoff/pending holds one item of the project's own, the cost of the proof.

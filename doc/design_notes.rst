@@ -395,7 +395,10 @@ The CI run on commit 2b134a2 (four drawn blocks, 8 cores) took 102.0 CPU-minutes
 17 s, 93.8 % of the base. The chain went from 2706 to 2228 s, the testpin bench from 1214 to
 1116 s and iip3 from 248 to 208 s, while the model bench went from 356 to 622 s and the
 mismatch samples stayed at 1537 s, the drawn front end's cost and the single-finger mixer
-sinks cancelling there. The 80 % aim is not met and stays on the pending list. What is left:
+sinks cancelling there. The same run pinned to two cores (`taskset -c 0,1 bash .ci/run`, commit
+e4280cb, which mends the half_ring_capacitor patch) ended SIGNOFF PASS on all five
+configurations in 56 min 14 s and 109.7 CPU-minutes. The 80 % aim is not met and stays on the
+pending list. What is left:
 the mismatch samples carry the whole chip for 160 ns each, the test mux's 62 MOS devices sit
 in every whole-chip run although test mode is off, and the LO1 network's 28 MOS fingers.
 

@@ -105,7 +105,11 @@ The whole run is at 93.8 % of the base, short of the 80 % aim, and stays on the 
 The attempts, and what each was worth, are in the design notes (cost of the proof with the
 front end drawn). The 2b134a2 run stopped after the chip configuration, before the
 lo1_quadrature, polyphase and second_mixer configurations, which take about a minute
-together. A run pinned to two cores is recorded in the design notes.
+together. The same `.ci/run` pinned to two cores of this machine (`taskset -c 0,1`) on commit
+e4280cb ended SIGNOFF PASS on all five configurations with every planted fault caught, in
+56 min 14 s of wall time and 109.7 CPU-minutes. This machine is the faster of the two that the
+review named, so a slow 2-core machine may need about twice that wall time, near CI's 120
+minutes.
 
 ## Using it
 
