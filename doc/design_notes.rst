@@ -349,6 +349,18 @@ lines. The first single-finger drawing raised the IF1 phase-to-phase spread from
 0.26 fF; the tails' drain and gate connections now run under the ground spine, and the spread is
 0.18 fF.
 
+Half-ring fault on the drawn ring
+---------------------------------
+
+With the LO1 network drawn, the half_ring_capacitor fault had to move from the schematic to
+the layout script. Its first version drew the 90 degree slice's second-ring MIM at 8.27 um
+square; the smaller plate no longer reached the strap at the slice's tab, so the capacitor was
+left open rather than halved, the extraction no longer matched the schematic's nets, and at
+ff_hot the faulted chip found no operating point (CI run on commit 2b134a2). The fault now
+draws it 11.7 by 5.85 um, which keeps both plates on their straps. LVS then reports only the
+area of xc21, LO1 reads 97.2 to 97.7 degrees and the model's first image 23.5 to 24.0 dB at the
+three corners, so model_image1_rejection catches it.
+
 Cost of the proof with the front end drawn
 ------------------------------------------
 
