@@ -409,8 +409,10 @@ The CI run on commit 2b134a2 (four drawn blocks, 8 cores) took 102.0 CPU-minutes
 mismatch samples stayed at 1537 s, the drawn front end's cost and the single-finger mixer
 sinks cancelling there. The same run pinned to two cores (`taskset -c 0,1 bash .ci/run`, commit
 e4280cb, which mends the half_ring_capacitor patch) ended SIGNOFF PASS on all five
-configurations in 56 min 14 s and 109.7 CPU-minutes. The 80 % aim is not met and stays on the
-pending list. What is left:
+configurations in 56 min 14 s and 109.7 CPU-minutes. A last 8-core run on commit 3b03fbf
+(comments and documents changed since) ended SIGNOFF PASS on all five in 112.6 CPU-minutes,
+every bench 5 to 10 % dearer than on 2b134a2, so the cost now lies between 94 and 104 % of the
+base. The 80 % aim is not met and stays on the pending list. What is left:
 the mismatch samples carry the whole chip for 160 ns each, the test mux's 62 MOS devices sit
 in every whole-chip run although test mode is off, and the LO1 network's 28 MOS fingers.
 

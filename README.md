@@ -102,6 +102,10 @@ while the rest of the run went on beside them.
 | whole run (.ci/run, every process) | 108.7 min, 18 min 20 s | 102.0 min, 18 min 17 s | 93.8 % of the base |
 
 The whole run is at 93.8 % of the base, short of the 80 % aim, and stays on the pending list.
+A later whole run on commit 3b03fbf (same code and rows, all five configurations SIGNOFF PASS)
+took 112.6 CPU-minutes and 20 min 46 s, 103.6 % of the base, with every bench 5 to 10 % dearer
+than in the run above; runs of one commit on one machine spread by that much, so the base was
+run once and the ratio is known only to about 10 %.
 The attempts, and what each was worth, are in the design notes (cost of the proof with the
 front end drawn). The 2b134a2 run stopped after the chip configuration, before the
 lo1_quadrature, polyphase and second_mixer configurations, which take about a minute
