@@ -6,9 +6,11 @@ xq1 col_n in_p tail gnd npn13G2 Nx=1 $ 0.65 mA each side, near peak fT for one e
 xq2 col_p in_n tail gnd npn13G2 Nx=1
 xr1 vcc col_p gnd rppd w=4u l=6.3u b=0 $ 427 ohm, 0.56 V limited swing for 0.3 V at the quads
 xr2 vcc col_n gnd rppd w=4u l=6.3u b=0
-* Tail and sinks are drawn as four wide fingers, because the extracted netlist of
-* every chip run carries each finger (66 a limiter as first written).
-xmt tail vbn gnd gnd sg13_hv_nmos w=130u l=1u ng=4 ad=24.7p as=34.45p pd=131.52u ps=197.12u $ 13 units, 1.3 mA
+* Tail and sinks are two fingers each, because the extracted netlist of every
+* chip run carries each finger. Two fingers keep the sources outside, so the
+* drain current leaves on one Metal2 strap and each source strip carries half.
+* Junction areas assume 0.34 um end strips and a 0.38 um shared strip.
+xmt tail vbn gnd gnd sg13_hv_nmos w=130u l=1u ng=2 ad=24.7p as=44.2p pd=130.76u ps=261.36u $ 13 units, 1.3 mA
 
 * The EF collectors sit 0.2 V under vcc. Their Vce is the limited swing plus
 * one Vbe, which reached vce_max at 27 C with the collectors on vcc.
@@ -16,15 +18,15 @@ xrf vcc follower_supply gnd rppd w=8u l=2.8u b=0 $ 100 ohm, 0.2 V at 2 mA
 xcf follower_supply gnd cap_cmim w=26u l=26u $ 1 pF, the pair's currents cancel at the LO but not at 2fLO
 xq3 follower_supply col_p out_p gnd npn13G2 Nx=1 $ EF at 1 mA
 xq4 follower_supply col_n out_n gnd npn13G2 Nx=1
-xm3 out_p vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=4 ad=19p as=26.5p pd=101.52u ps=152.12u $ 10 units, slews 45 fF at 5.4 GHz
-xm4 out_n vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=4 ad=19p as=26.5p pd=101.52u ps=152.12u
+xm3 out_p vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=2 ad=19p as=34p pd=100.76u ps=201.36u $ 10 units, slews 45 fF at 5.4 GHz
+xm4 out_n vbn gnd gnd sg13_hv_nmos w=100u l=1u ng=2 ad=19p as=34p pd=100.76u ps=201.36u
 .ends lo1_limiter
 
 .subckt lo1_quadrature vcc gnd vbn lo_p lo_n i_p i_n q_p q_n
 
 * Ring bias at vcc - 0.4 V
 xrb vcc vring gnd rppd w=2u l=15.1u b=0 $ 2 kohm, 0.4 V at 200 uA
-xmb vring vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=24.8u ps=37.2u $ 2 units
+xmb vring vbn gnd gnd sg13_hv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ 2 units
 xcb vring gnd cap_cmim w=30u l=30u $ 1.35 pF, holds the common mode of the 90 and 270 inputs
 
 * Input coupling
