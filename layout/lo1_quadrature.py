@@ -81,26 +81,26 @@ def label(cell, name, level, x, y):
     cell.shapes(layout.layer(LAYERS[level][0], 25)).insert(db.DText(name, grid(x), grid(y)))
 
 
-def transistor(cell, width, x, y):
-    """A four-finger sg13_hv_nmos, l = 1 um, its active area's lower left at (x, y). The drains meet on a Metal2
-    bar just above the active area, the sources on a Metal1 bar above that, the gates on a poly bar below it.
-    Returns the drain bar, the source bar and the gate's Metal1."""
-    pins = place(cell, "nmosHV", x, y, w=f"{width}u", l="1u", ng=4)
+def transistor(cell, width, x, y, strap=0.3):
+    """A two-finger sg13_hv_nmos, l = 1 um, its active area's lower left at (x, y). The middle drain strip runs up
+    into a Metal2 pad just above the active area, the outer source strips into a Metal1 bar above that, and the
+    gates meet on a poly bar below it. Returns the drain pad, the source bar and the gate's Metal1."""
+    pins = place(cell, "nmosHV", x, y, w=f"{width}u", l="1u", ng=2)
     active = pins("activ")[0]
-    strips = sorted(pins("M1"), key=lambda box: box.left)
+    left, middle, right = sorted(pins("M1"), key=lambda box: box.left)
     gates = sorted(pins("poly"), key=lambda box: box.left)
     top = active.top
-    for number, strip in enumerate(strips):
-        middle = strip.center().x
-        if number % 2:
-            lane = shape(cell, "M1", middle - 0.15, active.bottom, middle + 0.15, top)
-            shape(cell, "M2", middle - 0.15, active.bottom, middle + 0.15, top + 0.9)
-            join(cell, lane, "M1")
-        else:
-            shape(cell, "M1", strip.left, top, strip.right, top + 2.0)
-    drains, sources = strips[1::2], strips[0::2]
-    drain = shape(cell, "M2", drains[0].center().x - 0.15, top + 0.3, drains[-1].center().x + 0.15, top + 0.9)
-    source = shape(cell, "M1", sources[0].left, top + 1.4, sources[-1].right, top + 2.0)
+
+    # The drain strap takes the whole current and the source strips half each. Both are drawn strap wide, the
+    # Metal2 one over the gates and the Metal1 ones out beyond the active area.
+    centre = middle.center().x
+    lane = shape(cell, "M1", centre - 0.15, active.bottom, centre + 0.15, top)
+    shape(cell, "M2", centre - strap / 2, active.bottom, centre + strap / 2, top + 1.1)
+    join(cell, lane, "M1")
+    drain = db.DBox(centre - strap / 2, top + 0.2, centre + strap / 2, top + 1.1)
+    shape(cell, "M1", left.right - strap, active.bottom, left.right, top + 2.0)
+    shape(cell, "M1", right.left, active.bottom, right.left + strap, top + 2.0)
+    source = shape(cell, "M1", left.right - strap, top + 1.4, right.left + strap, top + 2.0)
 
     for gate in gates:
         shape(cell, "poly", gate.left, y - 0.9, gate.right, gate.bottom + 0.05)
@@ -171,9 +171,9 @@ limiter = layout.create_cell("lo1_limiter")
 PAIR = (4.0, -6.6)                          # x and y of the pair; the followers sit below them at FOLLOWER_Y
 FOLLOWER_Y = -17.0
 LANE = 17.0
-STRAPS = {"vcc": -3.5, "follower": -21.9, "vcc2": -25.4, "gnd": -27.1, "vbn": -63.0}
+STRAPS = {"vcc": -3.5, "follower": -21.9, "vcc2": -25.4, "gnd": -27.1, "vbn": -95.5}
 MOS_TOP = -28.8
-BOTTOM = -66.0
+BOTTOM = -98.5
 SPAN = (-28.0, 25.0)                        # straps, out to the rails on the outer side and to the axis inside
 RAILS = {"vbn": ("M5", 47.0, 48.2), "vcc": ("M4", 49.0, 50.2), "gnd": ("M3", 51.0, 52.5)}  # |x| in the block
 
@@ -221,15 +221,15 @@ def draw_limiter(cell, centre_x):
         output = shape(cell, "M2", x, FOLLOWER_Y - 0.4, side * (LANE + 0.4), FOLLOWER_Y + 0.4)
         join(cell, db.DBox(side * LANE - 0.4, output.bottom, side * LANE + 0.4, output.top), "M2")
 
-        # Sink, its drains to the lane, and a substrate tie strip between it and the tail
-        drain, source, gate = transistor(cell, 100, side * 11.41 - 2.91, MOS_TOP - 25.0)
+        # Sink, its drain to the lane, and a substrate tie strip between it and the tail
+        drain, source, gate = transistor(cell, 100, side * 11.41 - 1.53, MOS_TOP - 50.0, 0.8)
         shape(cell, "M2", min(drain.left, side * (LANE + 0.4)), drain.bottom, max(drain.right, side * (LANE + 0.4)), drain.top)
         join(cell, db.DBox(side * LANE - 0.4, drain.bottom, side * LANE + 0.4, drain.top), "M2")
         join(cell, source, "M1")
         middle = side * 11.41
         shape(cell, "M1", middle - 0.4, STRAPS["vbn"] - 0.4, middle + 0.4, gate.top)
         join(cell, db.DBox(middle - 0.4, STRAPS["vbn"] - 0.4, middle + 0.4, STRAPS["vbn"] + 0.4), "M1")
-        tie = place(cell, "ptap1", side * 5.7 - 0.5, -54.0, w="1u", l="24u")("M1")[0]
+        tie = place(cell, "ptap1", side * 5.7 - 0.5, MOS_TOP - 50.2, w="1u", l="49u")("M1")[0]
         riser = shape(cell, "M1", tie.left, tie.top - 0.5, tie.right, ground.top)
         join(cell, db.DBox(riser.left, ground.bottom, riser.right, ground.top), "M1")
 
@@ -256,9 +256,9 @@ def draw_limiter(cell, centre_x):
     shape(cell, "M2", min(column for column, _, _ in ties) - 0.15, -12.3, max(column for column, _, _ in ties) + 0.15, -11.7)
 
     # Tail transistor on the axis
-    drain, source, gate = transistor(cell, 130, -2.91, MOS_TOP - 32.5)
-    shape(cell, "M3", -0.4, drain.bottom, 0.4, emitters.top)
-    join(cell, db.DBox(-0.4, drain.bottom, 0.4, drain.top), "M2")
+    drain, source, gate = transistor(cell, 130, -1.53, MOS_TOP - 65.0, 1.0)
+    shape(cell, "M3", -0.4, drain.bottom - 3.0, 0.4, emitters.top)
+    join(cell, db.DBox(-0.4, drain.bottom - 3.0, 0.4, drain.top), "M2")
     join(cell, source, "M1")
     shape(cell, "M1", -0.4, STRAPS["vbn"] - 0.4, 0.4, gate.top)
     join(cell, db.DBox(-0.4, STRAPS["vbn"] - 0.4, 0.4, STRAPS["vbn"] + 0.4), "M1")
@@ -349,7 +349,7 @@ shape(top, "M4", -1.4, ROW_B + 0.6, -0.6, ROW_B + 12.0)
 stub("in", "vring", -1.0, ROW_B - 0.2)
 
 # Bias sink (vring, vbn, gnd) with its substrate tie, and the resistor from vcc
-ground_b = shape(top, "M2", -EDGE + 3.0, ROW_B + 10.4, EDGE - 3.0, ROW_B + 11.0)
+ground_b = shape(top, "M2", -EDGE + 3.0, ROW_B + 15.4, EDGE - 3.0, ROW_B + 16.0)
 drain, source, gate = transistor(top, 20, -10.0, ROW_B + 3.5)
 shape(top, "M1", source.left, source.top, source.right, ground_b.top)
 join(top, db.DBox(source.left, ground_b.bottom, source.right, ground_b.top), "M1")
@@ -360,7 +360,7 @@ join(top, db.DBox(-11.4, vring.bottom, -10.6, vring.top), "M2")
 vbn_b = shape(top, "M2", -EDGE + 3.0, ROW_B + 1.3, -6.7, ROW_B + 1.9)
 shape(top, "M1", -7.5, vbn_b.bottom, -6.7, gate.top)
 join(top, db.DBox(-7.5, vbn_b.bottom, -6.7, vbn_b.top), "M1")
-tie = place(top, "ptap1", -13.0, ROW_B + 3.5, w="1u", l="5u")("M1")[0]
+tie = place(top, "ptap1", -13.0, ROW_B + 3.5, w="1u", l="10u")("M1")[0]
 shape(top, "M1", tie.left, tie.top - 0.5, tie.right, ground_b.top)
 join(top, db.DBox(tie.left, ground_b.bottom, tie.right, ground_b.top), "M1")
 low, high = place(top, "rppd", 4.0, ROW_B + 1.5, w="2u", l="15.1u", b=0)("M1")
@@ -407,11 +407,11 @@ for x in [*(x - 2.0 for x in SLICES), SLICES[-1] + 19.0]:
 rail_top = ROW_B + 17.4
 for name, (level, inner, outer) in RAILS.items():
     for sign in (-1, 1):
-        shape(top, level, sign * inner, 1.0, sign * outer, rail_top)
+        shape(top, level, sign * inner, LIMITER_TOP + BOTTOM + 1.0, sign * outer, rail_top)
     label(top, name, level, -(inner + outer) / 2, rail_top - 1.0)
 
 # Output pins at the bottom edge: limi's in_p half gives i_n, limq's mirror image gives q_n on the far right
 for net, x in (("i_n", -LIMITER_X - LANE), ("i_p", -LIMITER_X + LANE), ("q_p", LIMITER_X - LANE), ("q_n", LIMITER_X + LANE)):
-    label(top, net, "M3", x, 0.5)
+    label(top, net, "M3", x, LIMITER_TOP + BOTTOM + 0.5)
 
 layout.write(output)
