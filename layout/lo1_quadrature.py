@@ -91,8 +91,9 @@ def transistor(cell, width, x, y, strap=0.3):
     gates = sorted(pins("poly"), key=lambda box: box.left)
     top = active.top
 
-    # The drain strap takes the whole current and the source strips half each. Both are drawn strap wide, the
-    # Metal2 one over the gates and the Metal1 ones out beyond the active area.
+    # The drain strap carries the whole current and each source strip half of it. The process specification allows
+    # 2 mA per um of Metal2 and 1 mA per um of Metal1, so both are drawn strap wide, the Metal2 one over the gates
+    # and the Metal1 ones out beyond the active area.
     centre = middle.center().x
     lane = shape(cell, "M1", centre - 0.15, active.bottom, centre + 0.15, top)
     shape(cell, "M2", centre - strap / 2, active.bottom, centre + strap / 2, top + 1.1)
@@ -255,7 +256,8 @@ def draw_limiter(cell, centre_x):
             join(cell, db.DBox(column - 0.15, ground.bottom, column + 0.15, ground.top), "M1")
     shape(cell, "M2", min(column for column, _, _ in ties) - 0.15, -12.3, max(column for column, _, _ in ties) + 0.15, -11.7)
 
-    # Tail transistor on the axis
+    # Tail transistor on the axis. The Metal3 line reaches 3 um down the drain strap, which gives it 16 Via2 cuts
+    # for the tail current at 0.4 mA each.
     drain, source, gate = transistor(cell, 130, -1.53, MOS_TOP - 65.0, 1.0)
     shape(cell, "M3", -0.4, drain.bottom - 3.0, 0.4, emitters.top)
     join(cell, db.DBox(-0.4, drain.bottom - 3.0, 0.4, drain.top), "M2")
