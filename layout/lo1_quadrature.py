@@ -83,25 +83,24 @@ def label(cell, name, level, x, y):
 
 def transistor(cell, width, x, y, strap=0.3):
     """A two-finger sg13_hv_nmos, l = 1 um, its active area's lower left at (x, y). The middle drain strip runs up
-    into a Metal2 pad just above the active area, the outer source strips into a Metal1 bar above that, and the
-    gates meet on a poly bar below it. Returns the drain pad, the source bar and the gate's Metal1."""
+    into a Metal2 pad just above the active area, the outer source strips into a Metal1 bar 0.3 um above that, and
+    the gates meet on a poly bar below it. Returns the drain pad, the source bar and the gate's Metal1."""
     pins = place(cell, "nmosHV", x, y, w=f"{width}u", l="1u", ng=2)
     active = pins("activ")[0]
     left, middle, right = sorted(pins("M1"), key=lambda box: box.left)
     gates = sorted(pins("poly"), key=lambda box: box.left)
     top = active.top
 
-    # The drain strap carries the whole current and each source strip half of it. The process specification allows
-    # 2 mA per um of Metal2 and 1 mA per um of Metal1, so both are drawn strap wide, the Metal2 one over the gates
-    # and the Metal1 ones out beyond the active area.
+    # The drain strap carries the whole current and each source strip half of it, so the Metal2 strap over the gates
+    # and the Metal1 strips out beyond the active area are both drawn strap wide.
     centre = middle.center().x
     lane = shape(cell, "M1", centre - 0.15, active.bottom, centre + 0.15, top)
-    shape(cell, "M2", centre - strap / 2, active.bottom, centre + strap / 2, top + 1.1)
+    shape(cell, "M2", centre - strap / 2, active.bottom, centre + strap / 2, top + 1.3)
     join(cell, lane, "M1")
-    drain = db.DBox(centre - strap / 2, top + 0.2, centre + strap / 2, top + 1.1)
-    shape(cell, "M1", left.right - strap, active.bottom, left.right, top + 2.0)
-    shape(cell, "M1", right.left, active.bottom, right.left + strap, top + 2.0)
-    source = shape(cell, "M1", left.right - strap, top + 1.4, right.left + strap, top + 2.0)
+    drain = db.DBox(centre - strap / 2, top + 0.2, centre + strap / 2, top + 1.3)
+    shape(cell, "M1", left.right - strap, active.bottom, left.right, top + 2.2)
+    shape(cell, "M1", right.left, active.bottom, right.left + strap, top + 2.2)
+    source = shape(cell, "M1", left.right - strap, top + 1.6, right.left + strap, top + 2.2)
 
     for gate in gates:
         shape(cell, "poly", gate.left, y - 0.9, gate.right, gate.bottom + 0.05)
@@ -172,33 +171,42 @@ limiter = layout.create_cell("lo1_limiter")
 PAIR = (4.0, -6.6)                          # x and y of the pair; the followers sit below them at FOLLOWER_Y
 FOLLOWER_Y = -17.0
 LANE = 17.0
-STRAPS = {"vcc": -3.5, "follower": -21.9, "vcc2": -25.4, "gnd": -27.1, "vbn": -95.5}
-MOS_TOP = -28.8
-BOTTOM = -98.5
-SPAN = (-28.0, 25.0)                        # straps, out to the rails on the outer side and to the axis inside
-RAILS = {"vbn": ("M5", 47.0, 48.2), "vcc": ("M4", 49.0, 50.2), "gnd": ("M3", 51.0, 52.5)}  # |x| in the block
+MOS_TOP = -31.9
+BOTTOM = MOS_TOP - 69.7
+
+# Every DC path carries at most half the current that the process specification allows (2 mA per um of Metal2 to
+# Metal5, 1 mA per um of Metal1, 0.4 mA a Via1 to Via4 cut) at its ff_hot current, because those limits hold at
+# 105 C and ff_hot runs at 125 C. At ff_hot the tail sinks 1.34 mA, each sink 1.04 mA and the follower supply
+# 2.08 mA, so gnd takes 3.42 mA to its rail, vcc2 2.08 mA and vcc the loads' 1.34 mA. Straps: y and height.
+STRAPS = {"vcc": (-3.5, 1.4), "follower": (-22.0, 1.2), "vcc2": (-25.4, 2.2), "gnd": (-28.55, 3.5),
+          "vbn": (MOS_TOP - 66.7, 0.8)}
+RAILS = {"vbn": ("M5", 47.0, 48.2), "vcc": ("M4", 49.0, 52.8), "gnd": ("M3", 53.6, 57.4)}  # |x| in the block
+FEEDS = {"vcc": "vcc", "vcc2": "vcc", "gnd": "gnd", "vbn": "vbn"}
 
 
-def strap(cell, name, left, right, height=0.8):
-    y = STRAPS[name]
+def strap(cell, name, left, right):
+    y, height = STRAPS[name]
     return shape(cell, "M2", left, y - height / 2, right, y + height / 2)
 
 
 def draw_limiter(cell, centre_x):
-    for name in ("vcc", "vcc2", "vbn"):
-        strap(cell, name, *SPAN)
-    follower_strap = strap(cell, "follower", -4.8, 4.8)
-    ground = strap(cell, "gnd", *SPAN, 0.6)
-
-    # Straps to the rails on the outer side (the block's x is the frame's x less centre_x)
-    for name, rail in (("vcc", "vcc"), ("vcc2", "vcc"), ("gnd", "gnd"), ("vbn", "vbn")):
+    # Straps, from the axis out to their rails on the outer side (the block's x is the frame's x less centre_x)
+    lines = {}
+    for name, rail in FEEDS.items():
         level, inner, outer = RAILS[rail]
-        y = STRAPS[name]
-        tower(cell, (centre_x - outer, y - 0.3, centre_x - inner, y + 0.3), "M2", level)
+        lines[name] = strap(cell, name, centre_x - outer, centre_x)
+        tower(cell, (centre_x - outer, lines[name].bottom, centre_x - inner, lines[name].top), "M2", level)
+    ground, vbn = lines["gnd"], STRAPS["vbn"][0]
+    follower_strap = strap(cell, "follower", -5.3, 5.3)
+
+    # Follower supply resistor from the second vcc strap
+    supply_low, supply_high = place(cell, "rppd", -4.0, -25.1, w="8u", l="2.8u", b=0)("M1")
+    join(cell, supply_low, "M1")
+    join(cell, supply_high, "M1")
 
     # Pair emitters join as the tail, which runs down the axis on Metal3
-    emitters = shape(cell, "M2", -PAIR[0], PAIR[1] - 0.4, PAIR[0], PAIR[1] + 0.4)
-    join(cell, db.DBox(-0.4, emitters.bottom, 0.4, emitters.top), "M2")
+    emitters = shape(cell, "M2", -PAIR[0], PAIR[1] - 0.8, PAIR[0], PAIR[1] + 0.8)
+    join(cell, db.DBox(-0.7, emitters.bottom, 0.7, emitters.top), "M2")
     ties = []
     for side in (-1, 1):
         x = side * PAIR[0]
@@ -210,33 +218,37 @@ def draw_limiter(cell, centre_x):
         tower(cell, (x - 0.4, -2.0, x + 0.4, -1.2), "M1", "M4")
 
         # Collector to the follower's base, and the load from vcc
-        column = shape(cell, "M1", x - 0.4, follower["base"].bottom, x + 0.4, pair["collector"].top)
+        column = shape(cell, "M1", x - 0.975, follower["base"].bottom, x + 0.975, pair["collector"].top)
         low, high = place(cell, "rppd", side * 11.0 - 2.0, -10.0, w="4u", l="6.3u", b=0)("M1")
         join(cell, high, "M1")
-        jumper = shape(cell, "M2", x - side * 0.4, low.bottom - 0.05, low.right if side > 0 else low.left, low.top + 0.05)
+        jumper = shape(cell, "M2", x - side * 0.975, low.center().y - 0.5, low.right if side > 0 else low.left,
+                       low.center().y + 0.5)
         join(cell, low, "M1")
         join(cell, db.DBox(column.left, jumper.bottom, column.right, jumper.top), "M1")
 
-        # Follower: collector to the follower supply, emitter out to its lane
-        shape(cell, "M1", x - 0.4, follower_strap.bottom, x + 0.4, follower["collector"].top)
-        output = shape(cell, "M2", x, FOLLOWER_Y - 0.4, side * (LANE + 0.4), FOLLOWER_Y + 0.4)
-        join(cell, db.DBox(side * LANE - 0.4, output.bottom, side * LANE + 0.4, output.top), "M2")
+        # Follower: collector up from the follower supply through a Metal2 pad, emitter out to its lane
+        shape(cell, "M1", x - 1.3, supply_high.bottom, x + 1.3, follower["collector"].top)
+        pad = shape(cell, "M2", x - 1.3, follower_strap.bottom, x + 1.3, FOLLOWER_Y - 1.35)
+        join(cell, db.DBox(pad.left, follower_strap.top + 0.1, pad.right, pad.top), "M1")
+        output = shape(cell, "M2", x, FOLLOWER_Y - 0.78, side * (LANE + 0.55), FOLLOWER_Y + 0.78)
+        join(cell, db.DBox(side * LANE - 0.55, output.bottom, side * LANE + 0.55, output.top), "M2")
 
         # Sink, its drain to the lane, and a substrate tie strip between it and the tail
-        drain, source, gate = transistor(cell, 100, side * 11.41 - 1.53, MOS_TOP - 50.0, 0.8)
-        shape(cell, "M2", min(drain.left, side * (LANE + 0.4)), drain.bottom, max(drain.right, side * (LANE + 0.4)), drain.top)
-        join(cell, db.DBox(side * LANE - 0.4, drain.bottom, side * LANE + 0.4, drain.top), "M2")
-        join(cell, source, "M1")
+        drain, source, gate = transistor(cell, 100, side * 11.41 - 1.53, MOS_TOP - 50.0, 1.1)
+        shape(cell, "M2", min(drain.left, side * LANE - 0.55), drain.bottom, max(drain.right, side * LANE + 0.55), drain.top)
+        landing = shape(cell, "M2", side * LANE - 0.55, drain.bottom - 1.4, side * LANE + 0.55, drain.top)
+        join(cell, landing, "M2")
+        join(cell, shape(cell, "M1", source.left, source.bottom, source.right, ground.top - 0.3), "M1")
         middle = side * 11.41
-        shape(cell, "M1", middle - 0.4, STRAPS["vbn"] - 0.4, middle + 0.4, gate.top)
-        join(cell, db.DBox(middle - 0.4, STRAPS["vbn"] - 0.4, middle + 0.4, STRAPS["vbn"] + 0.4), "M1")
+        shape(cell, "M1", middle - 0.4, vbn - 0.4, middle + 0.4, gate.top)
+        join(cell, db.DBox(middle - 0.4, vbn - 0.4, middle + 0.4, vbn + 0.4), "M1")
         tie = place(cell, "ptap1", side * 5.7 - 0.5, MOS_TOP - 50.2, w="1u", l="49u")("M1")[0]
         riser = shape(cell, "M1", tie.left, tie.top - 0.5, tie.right, ground.top)
         join(cell, db.DBox(riser.left, ground.bottom, riser.right, ground.top), "M1")
 
         # Lane down to the block's edge between two grounded shields
-        shape(cell, "M3", side * LANE - 0.4, BOTTOM, side * LANE + 0.4, FOLLOWER_Y + 0.4)
-        for offset in (-1.5, 1.5):
+        shape(cell, "M3", side * LANE - 0.55, BOTTOM, side * LANE + 0.55, output.top)
+        for offset in (-1.65, 1.65):
             shield = shape(cell, "M3", side * (LANE + offset) - 0.3, BOTTOM, side * (LANE + offset) + 0.3, FOLLOWER_Y + 2.0)
             join(cell, db.DBox(shield.left, ground.bottom, shield.right, ground.top), "M2")
 
@@ -256,19 +268,13 @@ def draw_limiter(cell, centre_x):
             join(cell, db.DBox(column - 0.15, ground.bottom, column + 0.15, ground.top), "M1")
     shape(cell, "M2", min(column for column, _, _ in ties) - 0.15, -12.3, max(column for column, _, _ in ties) + 0.15, -11.7)
 
-    # Tail transistor on the axis. The Metal3 line reaches 3 um down the drain strap, which gives it 16 Via2 cuts
-    # for the tail current at 0.4 mA each.
-    drain, source, gate = transistor(cell, 130, -1.53, MOS_TOP - 65.0, 1.0)
-    shape(cell, "M3", -0.4, drain.bottom - 3.0, 0.4, emitters.top)
-    join(cell, db.DBox(-0.4, drain.bottom - 3.0, 0.4, drain.top), "M2")
-    join(cell, source, "M1")
-    shape(cell, "M1", -0.4, STRAPS["vbn"] - 0.4, 0.4, gate.top)
-    join(cell, db.DBox(-0.4, STRAPS["vbn"] - 0.4, 0.4, STRAPS["vbn"] + 0.4), "M1")
-
-    # Follower supply resistor from the second vcc strap, and its capacitor
-    low, high = place(cell, "rppd", -4.0, -25.1, w="8u", l="2.8u", b=0)("M1")
-    join(cell, low, "M1")
-    join(cell, high, "M1")
+    # Tail transistor on the axis, its Metal3 line reaching 3 um down the drain strap for its Via2 cuts
+    drain, source, gate = transistor(cell, 130, -1.53, MOS_TOP - 65.0, 1.4)
+    shape(cell, "M3", -0.7, drain.bottom - 3.0, 0.7, emitters.top)
+    join(cell, db.DBox(-0.7, drain.bottom - 3.0, 0.7, drain.top), "M2")
+    join(cell, shape(cell, "M1", source.left, source.bottom, source.right, ground.top - 0.3), "M1")
+    shape(cell, "M1", -0.4, vbn - 0.4, 0.4, gate.top)
+    join(cell, db.DBox(-0.4, vbn - 0.4, 0.4, vbn + 0.4), "M1")
     place(cell, "cmim", -13.0, -58.0, w="26u", l="26u")
 
 
@@ -284,7 +290,6 @@ SLOT, TRACK, SHIELD = 3.0, 0.8, 0.6
 CHANNELS = {"ph": (67.0, ["ph270", "ph180", "ph90", "ph0"]), "in": (171.0, ["vring", "in180", "in0"])}
 PHASES = ["0", "90", "180", "270"]
 INPUTS = ["in0", "vring", "in180", "vring"]
-EDGE = 56.0
 
 top.insert(db.DCellInstArray(limiter.cell_index(), db.DTrans(-LIMITER_X, LIMITER_TOP)))
 top.insert(db.DCellInstArray(limiter.cell_index(), db.DTrans(db.DVector(LIMITER_X, LIMITER_TOP)) * db.DTrans.M90))
@@ -351,7 +356,7 @@ shape(top, "M4", -1.4, ROW_B + 0.6, -0.6, ROW_B + 12.0)
 stub("in", "vring", -1.0, ROW_B - 0.2)
 
 # Bias sink (vring, vbn, gnd) with its substrate tie, and the resistor from vcc
-ground_b = shape(top, "M2", -EDGE + 3.0, ROW_B + 15.4, EDGE - 3.0, ROW_B + 16.0)
+ground_b = shape(top, "M2", -RAILS["gnd"][2], ROW_B + 15.4, RAILS["gnd"][2], ROW_B + 16.0)
 drain, source, gate = transistor(top, 20, -10.0, ROW_B + 3.5)
 shape(top, "M1", source.left, source.top, source.right, ground_b.top)
 join(top, db.DBox(source.left, ground_b.bottom, source.right, ground_b.top), "M1")
@@ -359,7 +364,7 @@ shape(top, "M2", -11.4, drain.bottom, drain.right, drain.top)
 shape(top, "M3", -11.4, vring.bottom, -10.6, drain.top)
 join(top, db.DBox(-11.4, drain.bottom, -10.6, drain.top), "M2")
 join(top, db.DBox(-11.4, vring.bottom, -10.6, vring.top), "M2")
-vbn_b = shape(top, "M2", -EDGE + 3.0, ROW_B + 1.3, -6.7, ROW_B + 1.9)
+vbn_b = shape(top, "M2", -RAILS["vbn"][2], ROW_B + 1.3, -6.7, ROW_B + 1.9)
 shape(top, "M1", -7.5, vbn_b.bottom, -6.7, gate.top)
 join(top, db.DBox(-7.5, vbn_b.bottom, -6.7, vbn_b.top), "M1")
 tie = place(top, "ptap1", -13.0, ROW_B + 3.5, w="1u", l="10u")("M1")[0]
@@ -368,7 +373,7 @@ join(top, db.DBox(tie.left, ground_b.bottom, tie.right, ground_b.top), "M1")
 low, high = place(top, "rppd", 4.0, ROW_B + 1.5, w="2u", l="15.1u", b=0)("M1")
 shape(top, "M1", low.left, vring.bottom, low.right, low.top)
 join(top, db.DBox(low.left + 0.1, vring.bottom, low.right - 0.1, vring.top), "M1")
-vcc_b = shape(top, "M2", -EDGE + 3.0, high.bottom - 0.1, high.right, high.top + 0.1)
+vcc_b = shape(top, "M2", -RAILS["vcc"][2], high.bottom - 0.1, high.right, high.top + 0.1)
 join(top, high, "M1")
 shape(top, "M5", 8.4, ground_b.bottom, 9.6, ROW_A + 0.2)
 tower(top, (8.4, ground_b.bottom, 9.6, ground_b.top), "M2", "M5")
@@ -405,7 +410,8 @@ for x in [*(x - 2.0 for x in SLICES), SLICES[-1] + 19.0]:
     shape(top, "M3", x - 0.5, low, x + 0.5, high)
     tower(top, (x - 0.5, low + 2.0, x + 0.5, high - 2.0), "M3", "M5")
 
-# Rails, each on both sides
+# Rails, each on both sides. Each side's vcc and gnd rail carries its limiter's 3.42 mA and up to the ring bias's
+# 0.22 mA at ff_hot, so the level above must feed the rails on both sides.
 rail_top = ROW_B + 17.4
 for name, (level, inner, outer) in RAILS.items():
     for sign in (-1, 1):
