@@ -175,9 +175,9 @@ MOS_TOP = -31.9
 BOTTOM = MOS_TOP - 69.7
 
 # Every DC path carries at most half the current that the process specification allows (2 mA per um of Metal2 to
-# Metal5, 1 mA per um of Metal1, 0.4 mA a Via1 to Via4 cut) at its ff_hot current, because those limits hold at
-# 105 C and ff_hot runs at 125 C. At ff_hot the tail sinks 1.34 mA, each sink 1.04 mA and the follower supply
-# 2.08 mA, so gnd takes 3.42 mA to its rail, vcc2 2.08 mA and vcc the loads' 1.34 mA. Straps: y and height.
+# Metal5, 1 mA per um of Metal1, 0.4 mA a Via1 to Via4 cut) at its ff_hot current, because those limits hold for
+# 11 years at 105 C and ff_hot runs at 125 C. At ff_hot the tail sinks 1.34 mA, each sink 1.04 mA and the follower
+# supply 2.08 mA, so gnd takes 3.42 mA to its rail, vcc2 2.08 mA and vcc the loads' 1.34 mA. Straps: y and height.
 STRAPS = {"vcc": (-3.5, 1.4), "follower": (-22.0, 1.2), "vcc2": (-25.4, 2.2), "gnd": (-28.55, 3.5),
           "vbn": (MOS_TOP - 66.7, 0.8)}
 RAILS = {"vbn": ("M5", 47.0, 48.2), "vcc": ("M4", 49.0, 52.8), "gnd": ("M3", 53.6, 57.4)}  # |x| in the block
