@@ -126,7 +126,7 @@ class Side:
                 self.box("M2", middle - 0.15, y - 1.9, middle + 0.15, y + height)
                 self.cuts("V1", middle - 0.15, y + 0.1, middle + 0.15, y + height - 0.1, 0.19, 0.29, 0.055)
             else:
-                self.box("M1", middle - 0.08, y, middle + 0.08, y + height + 1.4)
+                self.box("M1", middle - 0.25, y, middle + 0.25, y + height + 1.4)
         for gate in gates:
             self.box("poly", gate.left, y - 0.9, gate.right, y)
         self.box("poly", gates[0].left, y - 0.9, gates[-1].right, y - 0.4)
@@ -139,8 +139,8 @@ class Side:
 
     def stripe(self, width, x, y, exit_x):
         """Thick-oxide nmos of one finger along x, l = 1 um, its active area ending at x with its lower edge at y.
-        The drain leaves on Metal2 below, the source joins a substrate tie of the same length above, and the gate
-        leaves on Metal1 from the right end to exit_x. Returns drain, gate and tie."""
+        The drain leaves on Metal2 below, the source joins a substrate tie of the same length above under one Metal2
+        strap, and the gate leaves on Metal1 from the right end to exit_x. Returns drain, gate and the strap."""
         shapes = self.place(variant("nmosHV", w=f"{width}u", l="1u", ng=1), x, y, rotation=1)
         poly = shapes("poly")[0]
         _, source = shapes("M1")
@@ -151,13 +151,17 @@ class Side:
         self.cuts("cont", x + 0.4, poly.bottom, x + 0.9, poly.top, 0.16, 0.22, 0.17)
         gate = self.box("M1", x + 0.45, poly.bottom + 0.1, exit_x, poly.top - 0.1)
         tie = self.place(variant("ptap1", w=f"{width}u", l="1u"), x - width, y + 2.26)("M1")[0]
-        self.box("M1", x - width, source.bottom, x, tie.top)
-        self.via(tie.left, tie.bottom, tie.right, tie.top, "M1", "M2")
-        return drain, gate, tie
+        strap = self.box("M1", x - width, source.bottom, x, tie.top)
+        self.via(strap.left, strap.bottom, strap.right, strap.top, "M1", "M2")
+        return drain, gate, strap
 
     def ptap(self, x, y, length):
         return self.place(variant("ptap1", w="1u", l=f"{length}u"), x, y)("M1")[0]
 
+
+# Every DC path carries at most half the current that the process specification allows for 11 years at 105 C
+# (1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1), because
+# ff_hot runs at 125 C. At ff_hot each tail sinks 1.49 mA, each load 0.75 mA and the two bias sinks 0.43 mA.
 
 # Floor plan, in one side's coordinates (y away from the axis). The four RF-pair devices form one
 # common-centroid quad across the axis: column C1 holds each side's own device (I's xq5 above, Q's xq6
@@ -172,15 +176,15 @@ RF_LANE = (0.6, 1.4)                  # rfb on Metal2, beside the gnd line on th
 LO_LINES = {"p": (13.1, 13.7), "n": (11.9, 12.5)}
 OUT_LINES = {"n": (23.05, 23.55), "p": (24.05, 24.55)}
 EMITTER_BAR = (18.1, 18.9)
-TAIL_BAR = (2.1, 2.7)                 # tail node on Metal2
+TAIL_BAR = (2.1, 3.7)                 # tail node on Metal2
 SPINE_X = C2 + 16.9                   # gnd on Metal3, over the tail's drain riser
 VBN_X = C2 + 18.6
 TAIL_X, TAIL_Y = SPINE_X - 1.0, 44.74  # right end and inner edge of the tail's one finger
 LANE_X = {"n": 124.0, "p": 128.0}    # IF1 TopMetal2 verticals
 LANE_Y = {"p": 8.0, "n": 4.0}
 RIGHT_EDGE = 132.0
-VCC_Y, VQ_Y, GND_TOP = (49.0, 49.8), (36.2, 36.8), (47.0, 48.0)
-LEFT_EDGE = -48.0
+VCC_Y, VQ_Y, GND_TOP = (49.0, 51.0), (36.2, 36.8), (47.0, 48.0)
+LEFT_EDGE = -49.2
 
 
 def crossing(sign, column, offset):
@@ -201,7 +205,7 @@ def draw_side(sign):
         for strip in ring:
             side.box("M1", strip.left, 0, strip.right, strip.top)
         bottom, top_contact = side.resistor(2, 0.76, column + 5.6, 4.4)
-        side.box("M2", column + 1.5, 5.2, column + 7.5, 5.6)
+        side.box("M2", column + 1.5, 4.97, column + 7.5, 5.77)
         side.via(top_contact.left + 0.1, top_contact.bottom, top_contact.right - 0.1, top_contact.top, "M1", "M2")
         ends[column] = bottom
     side.box("M2", -1.0, RF_LANE[0], C2 + 0.4, RF_LANE[1])
@@ -221,22 +225,27 @@ def draw_side(sign):
     for column in (C1, C2):
         side.box("M2", column - 3.3, EMITTER_BAR[0], column + 3.3, EMITTER_BAR[1])
 
-    # Emitter pairs: this cell's xq5 straight up, the crossing lines in column C2
-    side.via(C1 - 0.4, pairs[C1][1].bottom, C1 + 0.4, pairs[C1][1].top, "M1", "M3")
+    # Emitter pairs: this cell's xq5 straight up, the crossing lines in column C2. Each collector strip is cut up
+    # to Metal2 along its whole length, as its own Metal1 is too thin to carry the current sideways.
+    leaving, _ = crossing(sign, C2, 1.2)
+    for column, x in ((C1, C1), (C2, leaving)):
+        collector = pairs[column][1]
+        side.via(collector.left, collector.bottom, collector.right, collector.top, "M1", "M2")
+        side.box("M2", collector.left, collector.bottom, collector.right, collector.bottom + 1.0)
+        side.via(x - 0.4, collector.bottom, x + 0.4, collector.bottom + 1.0, "M2", "M3")
     side.box("M3", C1 - 0.4, pairs[C1][1].bottom, C1 + 0.4, EMITTER_BAR[1])
     side.via(C1 - 0.4, EMITTER_BAR[0], C1 + 0.4, EMITTER_BAR[1], "M2", "M3")
-    leaving, _ = crossing(sign, C2, 1.2)
-    collector = pairs[C2][1]
-    side.via(leaving - 0.4, collector.bottom, leaving + 0.4, collector.top, "M1", "M3")
-    side.box("M3", leaving - 0.4, -EMITTER_BAR[1], leaving + 0.4, collector.top)
+    side.box("M3", leaving - 0.4, -EMITTER_BAR[1], leaving + 0.4, pairs[C2][1].bottom + 1.0)
     side.via(leaving - 0.4, -EMITTER_BAR[1], leaving + 0.4, -EMITTER_BAR[0], "M2", "M3")
 
     # Tail: one 150 um finger along x, as a side is only 50 um high, under the load capacitors' grounded plates.
     # Its drain comes down under the gnd spine, and the spine widens over the vbn riser, so the IF1 lines
-    # cross ground alone there. The tie joins the spine and the fence left of the LO couplers.
+    # cross ground alone there. The tie joins the spine and the fence left of the LO couplers. The drain strap is
+    # taller over its last 40 um, which carry more than 1.2 mA.
     drain, gate, tie = side.stripe(150, TAIL_X, TAIL_Y, VBN_X + 0.4)
+    side.box("M2", TAIL_X - 40.0, drain.bottom - 0.4, SPINE_X + 0.4, drain.bottom)
     side.box("M2", C2 + 5.7, TAIL_BAR[0], SPINE_X + 0.4, TAIL_BAR[1])
-    side.box("M2", SPINE_X - 0.4, TAIL_BAR[0], SPINE_X + 0.4, drain.top)
+    side.box("M2", SPINE_X - 1.2, TAIL_BAR[0], SPINE_X + 0.4, drain.top)
     side.box("M2", drain.right, drain.bottom, SPINE_X + 0.4, drain.top)
     side.via(VBN_X - 0.4, gate.bottom, VBN_X + 0.4, gate.top, "M1", "M2")
     side.box("M2", VBN_X - 0.4, 2.9, VBN_X + 0.4, gate.top)
@@ -244,8 +253,8 @@ def draw_side(sign):
     side.box("M3", VBN_X - 0.4, 0, VBN_X + 0.4, 3.7)
     side.box("M3", SPINE_X - 0.4, 4.6, VBN_X + 0.6, 43.0)
     side.box("M2", tie.right, tie.bottom, SPINE_X + 0.4, tie.top)
-    side.via(SPINE_X - 0.4, tie.bottom, SPINE_X + 0.4, tie.top, "M2", "M3")
-    side.box("M3", SPINE_X - 0.4, 0, SPINE_X + 0.4, GND_TOP[1])
+    side.via(SPINE_X - 2.0, tie.bottom, SPINE_X + 0.4, tie.top, "M2", "M3")
+    side.box("M3", SPINE_X - 2.0, 0, SPINE_X + 0.4, GND_TOP[1])
     side.via(SPINE_X - 0.4, GND_TOP[0], SPINE_X + 0.4, GND_TOP[1], "M3", "M5")
     side.box("M3", 30.0, 38.0, 31.7, tie.top)
     side.via(30.0, tie.bottom, 31.7, tie.top, "M2", "M3")
@@ -255,13 +264,13 @@ def draw_side(sign):
     side.via(own.left + 0.1, own.bottom, own.right - 0.1, own.top, "M1", "M4")
     middle = own.center().x
     side.box("M4", middle - 0.4, TAIL_BAR[0], middle + 0.4, own.top)
-    side.box("M4", middle - 0.4, TAIL_BAR[0], C2 + 9.4, TAIL_BAR[1])
-    side.via(C2 + 8.6, TAIL_BAR[0], C2 + 9.4, TAIL_BAR[1], "M2", "M4")
+    side.box("M4", middle - 0.4, TAIL_BAR[0], C2 + 9.4, TAIL_BAR[0] + 0.8)
+    side.via(C2 + 8.6, TAIL_BAR[0], C2 + 9.4, TAIL_BAR[0] + 0.8, "M2", "M4")
     leaving, arriving = crossing(sign, C2 + 6.6, 0.6)
     other = ends[C2]
-    side.via(leaving - 0.3, other.bottom, leaving + 0.3, other.top, "M1", "M3")
-    side.box("M3", leaving - 0.3, -TAIL_BAR[1], leaving + 0.3, other.top)
-    side.via(leaving - 0.3, -TAIL_BAR[1], leaving + 0.3, -TAIL_BAR[0], "M2", "M3")
+    side.via(other.left + 0.1, other.bottom, other.right - 0.1, other.top, "M1", "M3")
+    side.box("M3", leaving - 0.4, -TAIL_BAR[1], leaving + 0.4, other.top)
+    side.via(leaving - 0.4, -TAIL_BAR[1], leaving + 0.4, -TAIL_BAR[0], "M2", "M3")
 
     # Quad rings to the gnd spine
     ring = quad[3][3][1]
@@ -272,18 +281,22 @@ def draw_side(sign):
     for column, polarity in ((C1, "p"), (C2, "n")):
         low, high = side.resistor(4, 7.2, column - 2.0, 26.0)
         out = OUT_LINES[polarity]
-        side.box("M1", column - 0.4, out[0], column + 0.4, low.top)
-        side.via(column - 0.4, out[0], column + 0.4, out[1], "M1", "M2")
-        side.box("M1", column - 0.4, high.bottom, column + 0.4, 35.3)
-        side.via(column - 0.4, 34.7, column + 0.4, 35.3, "M1", "M2")
+        side.box("M1", low.left, out[0], low.right, low.top)
+        side.via(low.left, out[0], low.right, out[1], "M1", "M2")
+        side.box("M1", high.left, high.bottom, high.right, 35.5)
+        side.via(high.left, 34.7, high.right, 35.5, "M1", "M2")
         plate = side.mim(9, column - 4.5, 36.8)
         side.tab(plate, column + 3.0, 34.9, "M4")
         side.box("M4", column + 2.6, out[0], column + 3.4, 35.25)
         side.via(column + 2.6, out[0], column + 3.4, out[1], "M2", "M4")
         side.box("M5", column - 5.1, plate.top + 0.6, column + 5.1, GND_TOP[1])
-    side.box("M2", 81.0, 34.7, C2 + 2.2, 35.3)
-    side.box("M3", 81.0, 34.7, 81.8, VCC_Y[1])
-    side.via(81.0, 34.7, 81.8, 35.3, "M2", "M3")
+    side.box("M2", 81.0, 34.7, C1 + 2.0, 36.3)
+    side.box("M2", C1, 34.7, C2 + 2.2, 35.5)
+    side.box("M3", 81.0, 34.7, 82.6, VCC_Y[1])
+    side.via(81.0, 34.7, 82.6, 36.3, "M2", "M3")
+
+    # Both n collectors lie left of their load, so the n line carries the whole load current from q3 on
+    side.box("M2", C2 - 3.7, OUT_LINES["n"][0] - 0.3, C2, OUT_LINES["n"][1])
     side.box("M5", 78.4, GND_TOP[0], SPINE_X + 0.4, GND_TOP[1])
 
     # IF1 outputs: Metal4 over the tail, then TopMetal2 lanes to the right edge
@@ -311,7 +324,7 @@ def draw_side(sign):
         side.via(supply.center().x - 0.2, VQ_Y[0], supply.center().x + 0.2, VQ_Y[1], "M1", "M2")
     side.box("M2", 50.0, LO_LINES["n"][0], C2 + 3.7, LO_LINES["n"][1])
     side.box("M2", 56.0, LO_LINES["p"][0], C2 - 2.9, LO_LINES["p"][1])
-    side.box("M2", LEFT_EDGE + 2.0, VQ_Y[0], 57.0, VQ_Y[1])
+    side.box("M2", LEFT_EDGE + 3.2, VQ_Y[0], 57.0, VQ_Y[1])
 
     # RF coupler on the left, its bias resistor beside it
     coupler = side.mim(26, 2.4, 2.6)
@@ -330,7 +343,7 @@ def draw_side(sign):
     side.via(78.4, 15.0, 80.1, GND_TOP[1], "M3", "TM1")
 
     # vcc along the outer edge
-    side.box("M3", LEFT_EDGE, VCC_Y[0], 81.8, VCC_Y[1])
+    side.box("M3", LEFT_EDGE, VCC_Y[0], 82.6, VCC_Y[1])
     return couplers, coupler
 
 
@@ -375,26 +388,29 @@ upper.box("M3", -0.9, -9.73, -0.1, vrf_end.top - 0.1)
 upper.tab(vrf_plate, -0.5, 14.85, "M3")
 
 # vq: the resistor down to the vq line, the capacitor out to the left edge, and the left edge up both sides
-lower.box("M1", vq_end.left, VQ_Y[0], vq_end.right, vq_end.top)
-lower.via(vq_end.left, VQ_Y[0], vq_end.right, VQ_Y[1], "M1", "M2")
-lower.box("M2", LEFT_EDGE + 2.0, 20.4, -34.7, 21.0)
-lower.via(LEFT_EDGE + 2.0, 20.4, LEFT_EDGE + 2.8, 21.0, "M2", "M3")
-upper.box("M3", LEFT_EDGE + 2.0, -VQ_Y[1], LEFT_EDGE + 2.8, VQ_Y[1])
+lower.box("M1", vq_end.left - 0.5, VQ_Y[0], vq_end.right, vq_end.top)
+lower.via(vq_end.left - 0.5, VQ_Y[0], vq_end.right, VQ_Y[1], "M1", "M2")
+lower.box("M2", LEFT_EDGE + 3.2, 20.4, -34.7, 21.0)
+lower.via(LEFT_EDGE + 3.2, 20.4, LEFT_EDGE + 4.0, 21.0, "M2", "M3")
+upper.box("M3", LEFT_EDGE + 3.2, -VQ_Y[1], LEFT_EDGE + 4.0, VQ_Y[1])
 for side in (upper, lower):
-    side.via(LEFT_EDGE + 2.0, VQ_Y[0], LEFT_EDGE + 2.8, VQ_Y[1], "M2", "M3")
+    side.via(LEFT_EDGE + 3.2, VQ_Y[0], LEFT_EDGE + 4.0, VQ_Y[1], "M2", "M3")
 
 # vcc joins the two sides at the left edge
-upper.box("M3", LEFT_EDGE, -VCC_Y[1], LEFT_EDGE + 0.8, VCC_Y[1])
+upper.box("M3", LEFT_EDGE, -VCC_Y[1], LEFT_EDGE + 2.0, VCC_Y[1])
 
-# Axis: gnd on Metal2 and vbn on Metal4, with the cuts where the two sides' lines meet
+# Axis: gnd on Metal2 and vbn on Metal4, with the cuts where the two sides' lines meet. The fences meet on Metal3
+# alone, so the tails return through the spines and the axis line left of them carries only the bias sinks.
 upper.box("M2", -44.0, -0.35, 123.0, 0.35)
 upper.box("M4", -36.0, -0.3, VBN_X + 0.4, 0.3)
-for x in (-43.5, C1 - 3.825, C1 + 3.825, C2 - 3.825, C2 + 3.825):
+for x in (C1 - 3.825, C1 + 3.825, C2 - 3.825, C2 + 3.825):
     upper.box("V1", x - 0.095, -0.095, x + 0.095, 0.095)
-for x in (30.9, SPINE_X):
-    upper.box("V2", x - 0.095, -0.095, x + 0.095, 0.095)
+upper.via(-44.0, -0.6, -43.0, 0.6, "M1", "M2")
+upper.via(SPINE_X - 2.0, -1.8, SPINE_X + 0.4, 1.8, "M2", "M3")
 upper.box("V3", VBN_X - 0.095, -0.095, VBN_X + 0.095, 0.095)
-upper.via(121.0, -1.0, 123.0, 1.0, "M2", "TM2")
+upper.box("M2", SPINE_X - 2.0, -1.8, 125.0, 1.8)
+upper.via(121.0, -1.8, 125.0, 1.8, "M2", "TM1")
+upper.via(121.0, -1.0, 123.0, 1.0, "TM1", "TM2")
 upper.box("TM2", 121.0, -1.0, RIGHT_EDGE, 1.0)
 
 # Ports. The lower side's RF and IF1 names are exchanged against the upper side's, its LO names are not.
