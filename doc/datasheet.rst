@@ -51,7 +51,7 @@ Block diagram
      - mirrors iref into every tail
      - schematic
    * - test_mux
-     - level shifters, transmission gates and summing resistors onto test_pin, off in normal mode
+     - ratioed level shifters, pmos path switches, emitter followers and summing resistors onto test_pin, off in normal mode
      - schematic
    * - sequencer
      - rtl/sequencer.sv, sg13g2 standard cells through the stock OpenROAD flow
@@ -515,13 +515,13 @@ commit FINAL_COMMIT every drawn block passed the kit's DRC and matched its schem
      - Area
      - Matching drawn
    * - lo1_quadrature
-     - 26,583 um2
+     - 31,432 um2
      - each phase of both rings one slice, drawn once and placed four times, so every rsil and
        MIM has the same shape, orientation and neighbours; stubs that cross their whole channel
        close the ring with no short link; mirrored limiters; four equal output lanes with ground
        on both sides
    * - first_mixer
-     - 17,928 um2
+     - 18,482 um2
      - the Q cell mirrored from the I cell about the RF axis; the four RF-pair transistors in a
        common-centroid 2 x 2; ground walls between the LO couplers, the RF coupler and the
        loads; the IF1 lanes leave in the second mixer's order

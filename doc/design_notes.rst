@@ -414,7 +414,8 @@ configurations in 56 min 14 s and 109.7 CPU-minutes. A last 8-core run on commit
 every bench 5 to 10 % dearer than on 2b134a2, so the cost now lies between 94 and 104 % of the
 base. The 80 % aim is not met and stays on the pending list. What is left:
 the mismatch samples carry the whole chip for 160 ns each, the test mux's 62 MOS devices sit
-in every whole-chip run although test mode is off, and the LO1 network's 28 MOS fingers.
+in every whole-chip run although test mode is off, and the LO1 network's 28 MOS fingers (both cut
+since, in the next section).
 
 The convergence study was run on the new settings at tt on commit 81d876f (four drawn blocks,
 mixer sinks still four fingers) and at ss_cold on the bench settings with the second image by
@@ -423,6 +424,85 @@ both read converged. At tt the bench read the gain 0.023 dB from the reference a
 image at 67.8 against 66.8 dB. At ss_cold it read the gain 0.065 dB off, the first image at
 61.73 against 60.60 dB and the second image at 50.24 against 49.25 dB from 400 ns, which led
 to the 500 ns reading above.
+
+Fewer devices in every whole-chip run
+-------------------------------------
+
+Most whole-chip runs sit on their step cap, so their cost is the number of steps times the
+cost of one, and one step is mostly device evaluation. A 40 ns desired run at tt (the chain
+deck of the CI run on commit 3b03fbf, run by hand, two at a time) took 19.6 s, and 13.7 s with
+the test mux taken out. In a small deck of 100 devices each, for 4000 steps of 10 ps, a
+thick-oxide PSP nmos cost 58 ms, an npn13G2 with its emitter resistor 27 ms, an rppd 13 ms and
+a MIM 1 ms. The chip carried about 115 MOS devices, 60 of them in the test mux, which sits in
+every run with test mode off.
+
+The test mux was redrawn with 19 MOS devices (circuits/test_mux.sp):
+
+- Each level shifter is a thick-oxide nmos, driven straight from the 1.2 V logic, against a
+  200 kohm rhigh load, and an inverter: 3 devices where the latch and buffers took 10. It draws
+  nothing while its input is low, as every input is in normal mode.
+- The path switches are single pmos devices. The emitters they pass sit 1.5 to 2.7 V up, where
+  the nmos of the transmission gates added little. The output switch keeps its nmos, because
+  the output follower's emitter sits near 0.6 V at ss_cold.
+- The three tap-level followers run from 22 kohm rppd tails to one foot switch, so no tail
+  gate carries tap signal onto a bias line. The output follower keeps a 200 uA sink on vbn
+  with its source on the foot, and the replica sink sits on vbn, switched at its drain. The
+  local pmos mirror and its three diodes (13 devices) are gone, and test mode draws 1.1 mA
+  instead of 1.5 mA.
+
+The same 40 ns run took 16.7 s with the new mux against 19.8 s (16 % less). What failed on the
+way, in the test_mux block bench (tt) and the testpin bench (`signoff sim ... testpin
+--corner tt`):
+
+- With pmos-only path switches the readout depends on the replica's DC level against the
+  taps, about 0.05 % of the I+Q reading a millivolt, twice as much as with transmission gates.
+  In the block bench the replica first sat 12.5 mV above the taps and read the phase split
+  0.3 degree off. In the chain, 5.5 units read the I+Q window 0.25 % low, 5 units 0.02 %.
+- A 6.6 kohm resistor tail on the output follower met the rows, but it made the follower's
+  current follow the supply, so that follower kept its sink.
+- The I reading now lies 0.3 % above the Q reading, against 0.03 % with the old mux. The
+  internal nodes show why: the taps still drift by about 27 uV over the I reading, as the
+  second mixer settles after test mode turns two of its cores off, and the pin's 10 MHz
+  signal is only 1.3 mV, so a ramp of a few microvolts across one period moves the reading
+  by tenths of a percent. The old mux's reference path happened to drift the same way and
+  cancelled most of it. The testpin bench reads 0.026 dB and 0.196 degree (limits 0.2 dB and
+  1 degree), against 0.0015 dB and 0.21 degree before.
+
+The LO1 network's tails and sinks became two fingers each (layout/lo1_quadrature.py), 28 MOS
+devices to 14. Each two-finger device keeps its sources outside, so its drain current leaves
+on one Metal2 strap, sized for it. The block grew by 32.5 um in height, the output lanes by
+32.5 um (6 fF each, equal on all four), and the kit's model gives the wider fingers about 2 %
+less current (tail 1.276 mA against 1.306 mA at tt). The block's own row reads 0.122, 0.097 and
+0.171 degree at tt, ss_cold and ff_hot (`signoff run signoff/lo1_quadrature.toml`, commit
+6c2de05), and the limiter outputs fell from 0.641 to 0.612 V at tt.
+
+`make convergence CORNER=ss_cold` on commit 1f41386 (four drawn blocks, the new test mux and
+the two-finger LO1 sinks; ngspice CPU 3483 s) read converged: against the 800 ns reference the
+bench read the gain 0.034 dB high, the first image at 64.26 against 64.16 dB and the second
+image at 49.53 against 49.24 dB. The same commit's chain bench at tt read 14.70 dB, 66.6 dB and
+68.1 dB, and the model bench 0.42 dB of agreement (70.92 dB model, 70.50 dB chain).
+
+Current density of the drawn blocks
+-----------------------------------
+
+The kit's process specification gives current-density limits for 11 years at 105 C (section
+2.15): 1 mA/um for Metal1, 2 mA/um for Metal2 to Metal5, 0.4 mA a Via1 to Via4 cut and 1.4 mA a
+TopVia1 cut. No check of signoff reads them, and no block had been held to them. A read of the
+LO1 layout with its currents at ff_hot found its ground strap (0.6 um of Metal2 carrying
+3.4 mA), its supply straps, rails and cut counts over the table, and the old four-finger
+sinks' 0.3 um drain lanes and 0.16 um source strips as well. Since ff_hot runs at 125 C, above
+the rule's temperature, every DC path of the LO1 network now carries at most half the table at
+its ff_hot current (commit 6c2de05). The block measures 114.8 x 273.8 um.
+
+The first mixer was held to the same half (commit 857be43). Its whole 3.41 mA had left through
+one TopVia1 cut and a 0.7 um Metal2 axis line, the tails' 2.98 mA through two single Via2
+cuts, and the degeneration crossings and vcc feeds through one or two cuts each. The axis now
+runs 3.6 um wide from the spine to a pin stack of 12 TopVia1 cuts, the tails return through
+their spines, and the fences meet the axis on Metal3 only: the axis between the RF lanes
+cannot widen, and as the two sides are mirror images the fences carry no DC. The block grew by
+3 % to 18,482 um2, its IF1 nets stay within 0.02 fF of each other in all, and its own row
+reads 79.7, 78.9 and 79.5 dB at tt, ss_cold and ff_hot (`signoff run
+signoff/first_mixer.toml`, commit 5879064).
 
 Convergence study of the chain bench
 ------------------------------------
@@ -642,6 +722,25 @@ second ring. Its capacitors are the ones whose matching sets the LO1 quadrature:
 planted fault (tests/faults/half_ring_capacitor.patch) therefore halves one capacitor of the
 second ring.
 
+First-stage readings ride on the IF1 offset's drift
+---------------------------------------------------
+
+The mismatch deck reads the first stage over 5 to 15 ns. In a mismatch sample the IF1 outputs
+carry a differential offset that is still decaying there (if1q from 5.5 to 2.5 mV over 35 ns
+in sample 4 of the CI run on commit 3b03fbf), and across a window of five 500 MHz periods that
+ramp leaks into the tone. Sample 4's deck, rerun by hand with a 35 ns first stage, read the
+I/Q gain ratio between 1.0045 and 1.0079 and the phase between -89.73 and -88.88 degrees as
+the window moved by 1 ns steps, so the model's first image swung from 41 to 56 dB. A fit of
+the tone with an offset and a ramp read 1.0060 to 1.0066 and -89.28 to -89.31 degrees in every
+window. The nominal corners, without mismatch, move by less than 0.01 %.
+
+Refitting the first stage of all 43 decks of that CI run that way (the waveforms as they were,
+the second stage unchanged) moves single samples' first image by up to 10 dB either way, but
+the mismatch row stands: 40 of 40 samples pass, and the least first image is 32.9 dB against
+33.6 dB. The model's own rows move by under 1 dB (tt 70.7 dB, ss_cold 64.9 dB, ff_hot 69.4
+dB). The bench still reads plain whole-period tones. Mending it changes the model agreement
+at tt as well, so it belongs with the model's accuracy at the cold corner, which is open.
+
 Model sweeps
 ------------
 
@@ -699,11 +798,12 @@ In the polyphase filter the four phases of each node differ by at most 1.4 fF in
 the stage inputs carry 200.8 to 201.5 fF, the first-stage outputs 209.5 to 210.0 fF,
 the second 112.7 to 114.1 fF and the filter outputs 57.3 to 57.7 fF.
 
-The LO1 network's ring nodes, from `make capacitances` (commit 73c516f), to ground and in
-all: in0 and in180 35.44 and 35.43 fF (42.14 and 41.71 fF), the four mid nodes 5.44 to 5.48 fF
-(8.90 to 8.92 fF), the four ph nodes 24.66 to 25.04 fF (28.83 to 29.24 fF), and the four
-outputs 14.04 fF each (19.50 to 19.59 fF), with no I-to-Q coupling. Every ring node is within
-0.41 fF of its three twins. In the first mixer (commit ef39ec0) the IF1 nets carry 9.21 to
+The LO1 network's ring nodes, from `make capacitances` (commit 6c2de05, two-finger sinks and
+widened supply wiring), to ground and in all: in0 and in180 35.36 and 35.52 fF (42.12 and
+41.85 fF), the four mid nodes 5.44 to 5.48 fF (8.90 to 8.92 fF), the four ph nodes 24.65 to
+25.04 fF (28.91 to 29.33 fF), and the four outputs 22.18 fF each (28.28 to 28.50 fF), with no
+I-to-Q coupling. Every ring node is within 0.41 fF of its three twins. On commit 73c516f, with
+four-finger sinks, the outputs carried 14.04 fF (19.50 to 19.59 fF). In the first mixer (commit ef39ec0) the IF1 nets carry 9.21 to
 9.38 fF to ground and 16.03 to 16.25 fF in all, I and Q mirror images to 0.01 fF, and the quad
 bases 8.92 to 10.37 fF, qi and qq within 0.03 fF of each other. In the second mixer with its
 single-finger tails (commit b20ff11) the if2 nets' spread in all grew from 3.07 to 3.16 fF,
@@ -767,3 +867,10 @@ The LO swing at the quad bases falls to 0.275 V (LO1) and 0.265 V (LO2) with ss
 transistors and bcs passives at 2.7 V, under the 0.3 V of the headroom table, and the
 first-mixer gain drops 0.4 dB there. The polyphase's slowest mode stretches from
 70 ns at tt to 86 ns with ff transistors and wcs passives.
+
+The same run on commit 1f41386 (the test mux with 19 MOS devices and the LO1 network with
+two-finger sinks, as schematics; ngspice CPU 430 s) again missed nothing. The LO1 quadrature
+error reads -0.34 degree at tt and -0.36 at ff_hot with 2.7 V, and its swing at the quad
+bases falls to 0.261 V with ss transistors and bcs passives at 2.7 V. The test mux draws 8 to
+11 nA from vcc in normal mode at 125 C and 0.91 to 1.15 mA in test mode, nothing from vdig,
+and reaches the second mixer and the end of its sequence at every crossing.

@@ -69,8 +69,8 @@ commit named beside it:
 
 | Block | Row | Worst | Area | Run |
 |---|---|---|---|---|
-| lo1_quadrature | quadrature error at the limiter outputs, loaded by the first mixer, at most 0.5 degree | 0.167 degree (ff_hot) | 26,583 um2 | 73c516f |
-| first_mixer | first-image rejection that the pair's own split allows, one LO phase into both cells, at least 48 dB | 78.9 dB (ss_cold) | 17,928 um2 | ef39ec0 |
+| lo1_quadrature | quadrature error at the limiter outputs, loaded by the first mixer, at most 0.5 degree | 0.171 degree (ff_hot) | 31,432 um2 | 6c2de05 |
+| first_mixer | first-image rejection that the pair's own split allows, one LO phase into both cells, at least 48 dB | 78.9 dB (ss_cold) | 18,482 um2 | 5879064 |
 | second_mixer | larger core gain pattern B or D, at most 0.2 % | 0.005 % (ff_hot) | 68,083 um2 | b20ff11 |
 | polyphase | sequence rejection at 10 MHz, at least 45 dB | 49.7 dB (ff_hot; 76.1 dB at tt) | 106,860 um2 | 8f1a43f |
 
