@@ -504,6 +504,11 @@ cannot widen, and as the two sides are mirror images the fences carry no DC. The
 reads 79.7, 78.9 and 79.5 dB at tt, ss_cold and ff_hot (`signoff run
 signoff/first_mixer.toml`, commit 5879064).
 
+The second mixer is not yet held to it. By the same read its vcc Metal4 load lines (0.8 um)
+carry 2.19 mA at ff_hot, with 4 Via3 cuts at 0.55 mA each, its vcc and gnd Metal3 lines
+(1.0 um) 2.41 mA, and its core tail links (0.6 um Metal2) 1.10 mA, up to 1.4 times the table
+and over the half that the other blocks keep. It stays on the pending list.
+
 Convergence study of the chain bench
 ------------------------------------
 
