@@ -32,6 +32,8 @@ METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 CUTS = {"M2": ("V1", 0.19, 0.29, 0.05), "M3": ("V2", 0.19, 0.29, 0.05), "M4": ("V3", 0.19, 0.29, 0.05),
         "M5": ("V4", 0.19, 0.29, 0.05), "TM1": ("TV1", 0.42, 0.42, 0.42), "TM2": ("TV2", 0.9, 1.06, 0.5)}
 GRID = 0.005
+# Every DC path carries at most half the current that the kit's density table allows (11 years at 105 C) at its
+# ff_hot current, because ff_hot runs at 125 C.
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -204,7 +206,7 @@ def draw_core():
     rect(c, "M2", quad[0][2].center().x - 0.4, out_p_y - 0.25, quad[3][2].center().x + 0.4, out_p_y + 0.25)
     rect(c, "M2", quad[1][2].center().x - 0.4, out_n_y - 0.25, quad[2][2].center().x + 0.4, out_n_y + 0.25)
     for name, x, y in (("out_n", 11.0, out_n_y), ("out_p", 15.4, out_p_y)):
-        stack(c, (x - 0.4, y - 0.25, x + 0.4, y + 0.25), "M2", "M3")
+        stack(c, (x - 0.7, y - 0.25, x + 0.7, y + 0.25), "M2", "M3")
         CORE[name] = rect(c, "M3", x - 0.4, y - 0.25, x + 0.4, CORE_TOP)
 
     # Bases: Q1 and Q3 to lo_p, Q2 and Q4 to lo_n, both lines leave on the left
@@ -219,7 +221,7 @@ def draw_core():
         x = pair[side][2].center().x
         rect(c, "M2", quad[left][1].center().x, QUAD_Y - 0.4, quad[right][1].center().x, QUAD_Y + 0.4)
         stack(c, (x - 0.4, QUAD_Y - 0.4, x + 0.4, QUAD_Y + 0.4), "M2", "M3")
-        riser(c, pair[side][2], PAIR_Y + 2.2, "M3")
+        riser(c, pair[side][2], PAIR_Y + 2.2, "M3", pair[side][2].width())
         rect(c, "M3", x - 0.4, PAIR_Y + 1.95, x + 0.4, QUAD_Y + 0.4)
 
     # Pair bases leave at the bottom edge
@@ -236,11 +238,11 @@ def draw_core():
         middle = top.center().x
         rect(c, "M2", min(emitter.center().x, middle - 0.4), PAIR_Y - 0.4, max(emitter.center().x, middle + 0.4), PAIR_Y + 0.4)
         rect(c, "M2", middle - 0.4, top.bottom, middle + 0.4, PAIR_Y + 0.4)
-        stack(c, (middle - 0.4, top.bottom, middle + 0.4, top.top), "M1", "M2")
+        stack(c, (top.left + 0.2, top.bottom, top.right - 0.2, top.top), "M1", "M2")
         stack(c, (bottom.left + 0.2, bottom.bottom, bottom.right - 0.2, bottom.top), "M1", "M2")
 
     # Tail line from the resistors' lower ends
-    CORE["tail"] = rect(c, "M2", 10.2, 0.65, CORE_RIGHT, 1.25)
+    CORE["tail"] = rect(c, "M2", 10.2, 0.65, CORE_RIGHT, 1.85)
 
     # gnd: the substrate rings of Q4, Q5 and Q6 on one Metal2 strap along the bottom
     strap = db.DBox(pair[0][0].center().x - 3.05, -0.3, CORE_RIGHT, 0.3)
@@ -347,14 +349,19 @@ def draw_quadrant():
     # Tail: one 110 um stripe from the channel up past the core, its gate under the vbn line and contacted at the
     # channel end. Between the IF1 channel and the output lines both strips carry Metal2, and the source a wide
     # Metal2 strap to the gnd line, since Metal1 alone would drop some 20 mV of the 1.1 mA and shift the tail
-    # current. The ends keep to Metal1, away from the IF1 and IF2 lines.
+    # current. The ends keep to Metal1, away from the IF1 and IF2 lines. The drain carries over 0.3 mA within 23 um of
+    # its middle, where its Metal2 is widened over the gate, and the upper ends' Metal1 is widened away from it.
     drain, source, gate = stripe(q, "tail", VBN_X - 0.84, TAIL_BOTTOM, -1)
     low, high = CHANNEL, lo_plate.top - 2.0
     for strip in (drain, source):
         rect(q, "M2", strip.left, low, strip.right, high)
         cuts(q, "V1", db.DBox(strip.left, low, strip.right, high), 0.19, 0.29, 0.05)
+    middle = drain.center().y
+    rect(q, "M2", drain.left, middle - 23.0, drain.right + 0.6, middle + 23.0)
+    rect(q, "M1", drain.left - 0.3, high, drain.right, drain.top)
+    rect(q, "M1", source.left, high, source.right + 0.3, source.top)
     rect(q, "M2", source.left, low, GND_X, high)
-    rect(q, "M3", GND_X - 0.5, 0, GND_X, lo_plate.top)
+    rect(q, "M3", GND_X - 1.25, 0, GND_X, lo_plate.top)
     cuts(q, "V2", db.DBox(GND_X - 0.5, low, GND_X, high), 0.19, 0.29, 0.05)
     stack(q, gate, "M1", "M3")
     rect(q, "M3", VBN_X - 0.5, 0, VBN_X + 0.5, gate.top)
@@ -448,9 +455,10 @@ for port, ((left_core, left_key, left_y), (right_core, right_key, right_y)) in R
         line("TM2", HANDOVER - 1.0, right_x + 1.0, right_y, 2.0)
     label(port, "TM2", lane)
 
-# Shield and gnd lane, down to the gnd centre line
+# Shield and gnd lane, down to the gnd centre line. The centre stack's height was set from the extracted block, so
+# that the Q pair's Metal5 runs past it keep the capacitance they had.
 rect(top, "TM1", -SHIELD[0], -SHIELD[1], SHIELD[0], SHIELD[1])
-stack(top, (GND_X - 0.65, -1.0, GND_X + 0.65, 1.0), "M3", "TM1")
+stack(top, (GND_X - 1.25, -3.75, GND_X + 1.25, 3.75), "M3", "TM1")
 clear = max(abs(x) for x in STEP.values()) + 3.0
 reach = -at("II", "inner_plate").left
 for sign in (-1, 1):
