@@ -485,8 +485,12 @@ for sign in (-1, 1):
 # as two halves, one above and one below, in the columns I Q Q I above and Q I I Q below, so the I and Q loads
 # share a centroid. Every if2 net then runs the same way: its output line or a tab line on each side, joined by
 # one edge line, and all four carry nearly the same wiring.
-LINES = {"tab": 91.0, "lower": 92.5, "upper": 95.0, "side": 96.65}  # Metal4, mirrored below
-EDGE = {"if2i_p": -98.0, "if2q_p": -100.0, "if2i_n": 100.0, "if2q_n": 102.0}
+LINES = {"tab": 91.0, "lower": 92.5, "upper": 94.5, "side": 96.4}  # Metal4, mirrored below
+# The side lines, and the upper lines from their last core on, carry the far side's load current to the edge lines,
+# so they and the edge lines are 1.2 um wide. The upper lines grow away from the side lines, which keeps the gap
+# between the I and Q lines, and the lower lines grow the same way from their last core out to the edge. The edge
+# positions were then set from the extracted block so that the four outputs keep their balance to gnd.
+EDGE = {"if2i_p": -98.1, "if2q_p": -100.3, "if2i_n": 100.3, "if2q_n": 102.5}
 SIDES = {1: {"lower": "if2i_p", "tab": "if2q_p", "side": "if2q_n", "upper": "if2i_n",
              "lower_pins": [("II", "out_p"), ("QQ", "out_n")], "upper_pins": [("II", "out_n"), ("QQ", "out_p")]},
          -1: {"lower": "if2q_p", "tab": "if2i_p", "side": "if2i_n", "upper": "if2q_n",
@@ -509,7 +513,7 @@ def widen(ends, name, low, high):
 
 def draw_side(sign):
     side = SIDES[sign]
-    ends = {}
+    ends, starts = {}, {}
 
     # Output lines and their stubs from the cores
     for name in ("lower", "upper"):
@@ -521,21 +525,25 @@ def draw_side(sign):
             stack(top, (pin.left, sign * y - 0.4, pin.right, sign * y + 0.4), "M3", "M4")
             xs += [pin.left, pin.right]
         widen(ends, name, min(xs), max(xs))
+        starts[name] = min(xs) if name == "lower" else max(xs)
 
     # Load resistors beside the tails: the left one on the lower line, the right one on the side line. Their
     # risers stay 6 um off the axis, which is where the side lines end.
     _, width, length = SIZES["load"]
     supply = line("M4", VCC_X - 0.5, 76.0 if sign > 0 else 10.0, sign * VCC_Y)
+    rect(top, "M4", VCC_X - 0.5, sign * (VCC_Y + 0.4), -LOAD_LEFT, sign * (VCC_Y - 2.0))
     for x, middle, target in ((-8.6, -6.0, "lower"), (4.6, 6.0, "side")):
         low, high = resistor(top, "load", x, 100.0 if sign > 0 else -100.0 - length)
         output, supply_end = (low, high) if sign > 0 else (high, low)
         y = sign * LINES[target]
         stack(top, (output.left + 0.2, output.bottom, output.right - 0.2, output.top), "M1", "M3")
-        rect(top, "M3", middle - 0.4, output.center().y, middle + 0.4, y - sign * 0.4)
-        stack(top, (middle - 0.4, y - 0.4, middle + 0.4, y + 0.4), "M3", "M4")
+        rect(top, "M3", output.left + 0.2, output.center().y, output.right - 0.2, output.center().y - sign * 1.2)
+        rect(top, "M3", middle - 0.7, output.center().y, middle + 0.7, y)
+        half = 0.6 if target == "side" else 0.4
+        stack(top, (middle - 0.7, y - half, middle + 0.7, y + half), "M3", "M4")
         stack(top, (supply_end.left + 0.2, supply_end.bottom, supply_end.right - 0.2, supply_end.top), "M1", "M4")
         rect(top, "M4", supply_end.left + 0.2, supply_end.center().y, supply_end.right - 0.2, supply.center().y)
-        widen(ends, target, middle - 0.4, middle + 0.4)
+        widen(ends, target, middle - 0.7, middle + 0.7)
 
     # Load capacitor halves, their gnd plates bridged and joined to the gnd centre line
     plates = []
@@ -561,8 +569,13 @@ def draw_side(sign):
     for name, (low, high) in ends.items():
         net = side[name]
         edge = EDGE[net]
-        drawn = line("M4", min(low, edge - 0.5), max(high, edge + 0.5), sign * LINES[name], 0.7 if name == "side" else 0.8)
-        stack(top, (edge - 0.5, sign * LINES[name] - 0.35, edge + 0.5, sign * LINES[name] + 0.35), "M3", "M4")
+        width = 1.2 if name == "side" else 0.8
+        drawn = line("M4", min(low, edge - 0.7), max(high, edge + 0.7), sign * LINES[name], width)
+        low_y, high_y = LINES[name] - width / 2, LINES[name] + width / 2
+        if name in starts:
+            low_y, high_y = (low_y, high_y + 0.4) if name == "lower" else (low_y - 0.4, high_y)
+            rect(top, "M4", starts[name], sign * low_y, edge, sign * high_y)
+        stack(top, (edge - 0.7, sign * low_y, edge + 0.7, sign * high_y), "M3", "M4")
         if name in ("lower", "upper"):
             label(net, "M4", drawn)
     return plates
@@ -571,7 +584,7 @@ def draw_side(sign):
 plates = {sign: draw_side(sign) for sign in (1, -1)}
 for net, x in EDGE.items():
     ys = [sign * LINES[name] for sign in (1, -1) for name, other in SIDES[sign].items() if other == net]
-    rect(top, "M3", x - 0.5, min(ys) - 0.35, x + 0.5, max(ys) + 0.35)
+    rect(top, "M3", x - 0.6, min(ys) - 0.35, x + 0.6, max(ys) + 0.35)
 
 
 # Bias legs on the left: vlb above (rb1, mb1, cb1), vq below (rb2, mb2, cb2). The decoupling capacitors'
@@ -613,8 +626,9 @@ legs = {sign: bias_leg(sign, f"{net}_cap", f"{net}_resistor", OUTER[net]) for si
 supply_ends = [supply_end.center().y for _, supply_end in legs.values()]
 vcc = rect(top, "M3", VCC_X - 0.5, min(supply_ends) - 0.3, VCC_X + 0.5, max(supply_ends) + 0.3)
 label("vcc", "M3", vcc)
+rect(top, "M3", VCC_X - 2.0, -VCC_Y - 0.4, VCC_X + 0.5, VCC_Y + 0.4)
 for sign in (1, -1):
-    stack(top, (VCC_X - 0.5, sign * VCC_Y - 0.4, VCC_X + 0.5, sign * VCC_Y + 0.4), "M3", "M4")
+    stack(top, (VCC_X - 2.0, sign * (VCC_Y + 0.4), VCC_X + 0.5, sign * (VCC_Y - 2.0)), "M3", "M4")
 
 
 SINK_Y, SINK_RISER, VBN_START = 90.0, VCC_X + 5.1, -78.3  # sink centres, gnd riser, start of the vbn lines
