@@ -641,10 +641,12 @@ def sink(sign, net_x):
     _, width, _, _ = SIZES["bias_sink"]
     drain, source, gate = stripe(top, "bias_sink", VCC_X + 0.1, sign * SINK_Y - width / 2, sign)
     end = source.top if sign > 0 else source.bottom
+    rect(top, "M1", drain.left - 0.3, drain.bottom, drain.right, drain.top)
+    rect(top, "M1", source.left, source.bottom, source.right + 0.3, source.top)
 
     # Drain across to the outer line, beyond the ends of the output and edge lines
     y = end - sign * 0.6
-    stack(top, (drain.left, y - 0.3, drain.right, y + 0.3), "M1", "M2")
+    stack(top, (drain.left, y - 0.5, drain.right, y + 0.5), "M1", "M2")
     line("M2", drain.left, net_x + 0.5, y, 0.6)
     stack(top, (net_x - 0.5, y - 0.3, net_x + 0.5, y + 0.3), "M2", "M3")
 
