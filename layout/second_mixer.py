@@ -32,6 +32,8 @@ METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 CUTS = {"M2": ("V1", 0.19, 0.29, 0.05), "M3": ("V2", 0.19, 0.29, 0.05), "M4": ("V3", 0.19, 0.29, 0.05),
         "M5": ("V4", 0.19, 0.29, 0.05), "TM1": ("TV1", 0.42, 0.42, 0.42), "TM2": ("TV2", 0.9, 1.06, 0.5)}
 GRID = 0.005
+# Every DC path carries at most half the current that the kit's density table allows (11 years at 105 C) at its
+# ff_hot current, because ff_hot runs at 125 C.
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -204,7 +206,7 @@ def draw_core():
     rect(c, "M2", quad[0][2].center().x - 0.4, out_p_y - 0.25, quad[3][2].center().x + 0.4, out_p_y + 0.25)
     rect(c, "M2", quad[1][2].center().x - 0.4, out_n_y - 0.25, quad[2][2].center().x + 0.4, out_n_y + 0.25)
     for name, x, y in (("out_n", 11.0, out_n_y), ("out_p", 15.4, out_p_y)):
-        stack(c, (x - 0.4, y - 0.25, x + 0.4, y + 0.25), "M2", "M3")
+        stack(c, (x - 0.7, y - 0.25, x + 0.7, y + 0.25), "M2", "M3")
         CORE[name] = rect(c, "M3", x - 0.4, y - 0.25, x + 0.4, CORE_TOP)
 
     # Bases: Q1 and Q3 to lo_p, Q2 and Q4 to lo_n, both lines leave on the left
@@ -219,7 +221,7 @@ def draw_core():
         x = pair[side][2].center().x
         rect(c, "M2", quad[left][1].center().x, QUAD_Y - 0.4, quad[right][1].center().x, QUAD_Y + 0.4)
         stack(c, (x - 0.4, QUAD_Y - 0.4, x + 0.4, QUAD_Y + 0.4), "M2", "M3")
-        riser(c, pair[side][2], PAIR_Y + 2.2, "M3")
+        riser(c, pair[side][2], PAIR_Y + 2.2, "M3", pair[side][2].width())
         rect(c, "M3", x - 0.4, PAIR_Y + 1.95, x + 0.4, QUAD_Y + 0.4)
 
     # Pair bases leave at the bottom edge
@@ -236,11 +238,11 @@ def draw_core():
         middle = top.center().x
         rect(c, "M2", min(emitter.center().x, middle - 0.4), PAIR_Y - 0.4, max(emitter.center().x, middle + 0.4), PAIR_Y + 0.4)
         rect(c, "M2", middle - 0.4, top.bottom, middle + 0.4, PAIR_Y + 0.4)
-        stack(c, (middle - 0.4, top.bottom, middle + 0.4, top.top), "M1", "M2")
+        stack(c, (top.left + 0.2, top.bottom, top.right - 0.2, top.top), "M1", "M2")
         stack(c, (bottom.left + 0.2, bottom.bottom, bottom.right - 0.2, bottom.top), "M1", "M2")
 
     # Tail line from the resistors' lower ends
-    CORE["tail"] = rect(c, "M2", 10.2, 0.65, CORE_RIGHT, 1.25)
+    CORE["tail"] = rect(c, "M2", 10.2, 0.65, CORE_RIGHT, 1.85)
 
     # gnd: the substrate rings of Q4, Q5 and Q6 on one Metal2 strap along the bottom
     strap = db.DBox(pair[0][0].center().x - 3.05, -0.3, CORE_RIGHT, 0.3)
@@ -347,14 +349,19 @@ def draw_quadrant():
     # Tail: one 110 um stripe from the channel up past the core, its gate under the vbn line and contacted at the
     # channel end. Between the IF1 channel and the output lines both strips carry Metal2, and the source a wide
     # Metal2 strap to the gnd line, since Metal1 alone would drop some 20 mV of the 1.1 mA and shift the tail
-    # current. The ends keep to Metal1, away from the IF1 and IF2 lines.
+    # current. The ends keep to Metal1, away from the IF1 and IF2 lines. The drain carries over 0.3 mA within 23 um of
+    # its middle, where its Metal2 is widened over the gate, and the upper ends' Metal1 is widened away from it.
     drain, source, gate = stripe(q, "tail", VBN_X - 0.84, TAIL_BOTTOM, -1)
     low, high = CHANNEL, lo_plate.top - 2.0
     for strip in (drain, source):
         rect(q, "M2", strip.left, low, strip.right, high)
         cuts(q, "V1", db.DBox(strip.left, low, strip.right, high), 0.19, 0.29, 0.05)
+    middle = drain.center().y
+    rect(q, "M2", drain.left, middle - 23.0, drain.right + 0.6, middle + 23.0)
+    rect(q, "M1", drain.left - 0.3, high, drain.right, drain.top)
+    rect(q, "M1", source.left, high, source.right + 0.3, source.top)
     rect(q, "M2", source.left, low, GND_X, high)
-    rect(q, "M3", GND_X - 0.5, 0, GND_X, lo_plate.top)
+    rect(q, "M3", GND_X - 1.25, 0, GND_X, lo_plate.top)
     cuts(q, "V2", db.DBox(GND_X - 0.5, low, GND_X, high), 0.19, 0.29, 0.05)
     stack(q, gate, "M1", "M3")
     rect(q, "M3", VBN_X - 0.5, 0, VBN_X + 0.5, gate.top)
@@ -448,9 +455,10 @@ for port, ((left_core, left_key, left_y), (right_core, right_key, right_y)) in R
         line("TM2", HANDOVER - 1.0, right_x + 1.0, right_y, 2.0)
     label(port, "TM2", lane)
 
-# Shield and gnd lane, down to the gnd centre line
+# Shield and gnd lane, down to the gnd centre line. The centre stack's height was set from the extracted block, so
+# that the Q pair's Metal5 runs past it keep the capacitance they had.
 rect(top, "TM1", -SHIELD[0], -SHIELD[1], SHIELD[0], SHIELD[1])
-stack(top, (GND_X - 0.65, -1.0, GND_X + 0.65, 1.0), "M3", "TM1")
+stack(top, (GND_X - 1.25, -3.75, GND_X + 1.25, 3.75), "M3", "TM1")
 clear = max(abs(x) for x in STEP.values()) + 3.0
 reach = -at("II", "inner_plate").left
 for sign in (-1, 1):
@@ -477,8 +485,12 @@ for sign in (-1, 1):
 # as two halves, one above and one below, in the columns I Q Q I above and Q I I Q below, so the I and Q loads
 # share a centroid. Every if2 net then runs the same way: its output line or a tab line on each side, joined by
 # one edge line, and all four carry nearly the same wiring.
-LINES = {"tab": 91.0, "lower": 92.5, "upper": 95.0, "side": 96.65}  # Metal4, mirrored below
-EDGE = {"if2i_p": -98.0, "if2q_p": -100.0, "if2i_n": 100.0, "if2q_n": 102.0}
+LINES = {"tab": 91.0, "lower": 92.5, "upper": 94.5, "side": 96.4}  # Metal4, mirrored below
+# The side lines, and the upper lines from their last core on, carry the far side's load current to the edge lines,
+# so they and the edge lines are 1.2 um wide. The upper lines grow away from the side lines, which keeps the gap
+# between the I and Q lines, and the lower lines grow the same way from their last core out to the edge. The edge
+# positions were then set from the extracted block so that the four outputs keep their balance to gnd.
+EDGE = {"if2i_p": -98.1, "if2q_p": -100.3, "if2i_n": 100.3, "if2q_n": 102.5}
 SIDES = {1: {"lower": "if2i_p", "tab": "if2q_p", "side": "if2q_n", "upper": "if2i_n",
              "lower_pins": [("II", "out_p"), ("QQ", "out_n")], "upper_pins": [("II", "out_n"), ("QQ", "out_p")]},
          -1: {"lower": "if2q_p", "tab": "if2i_p", "side": "if2i_n", "upper": "if2q_n",
@@ -501,7 +513,7 @@ def widen(ends, name, low, high):
 
 def draw_side(sign):
     side = SIDES[sign]
-    ends = {}
+    ends, starts = {}, {}
 
     # Output lines and their stubs from the cores
     for name in ("lower", "upper"):
@@ -513,21 +525,25 @@ def draw_side(sign):
             stack(top, (pin.left, sign * y - 0.4, pin.right, sign * y + 0.4), "M3", "M4")
             xs += [pin.left, pin.right]
         widen(ends, name, min(xs), max(xs))
+        starts[name] = min(xs) if name == "lower" else max(xs)
 
     # Load resistors beside the tails: the left one on the lower line, the right one on the side line. Their
     # risers stay 6 um off the axis, which is where the side lines end.
     _, width, length = SIZES["load"]
     supply = line("M4", VCC_X - 0.5, 76.0 if sign > 0 else 10.0, sign * VCC_Y)
+    rect(top, "M4", VCC_X - 0.5, sign * (VCC_Y + 0.4), -LOAD_LEFT, sign * (VCC_Y - 2.0))
     for x, middle, target in ((-8.6, -6.0, "lower"), (4.6, 6.0, "side")):
         low, high = resistor(top, "load", x, 100.0 if sign > 0 else -100.0 - length)
         output, supply_end = (low, high) if sign > 0 else (high, low)
         y = sign * LINES[target]
         stack(top, (output.left + 0.2, output.bottom, output.right - 0.2, output.top), "M1", "M3")
-        rect(top, "M3", middle - 0.4, output.center().y, middle + 0.4, y - sign * 0.4)
-        stack(top, (middle - 0.4, y - 0.4, middle + 0.4, y + 0.4), "M3", "M4")
+        rect(top, "M3", output.left + 0.2, output.center().y, output.right - 0.2, output.center().y - sign * 1.2)
+        rect(top, "M3", middle - 0.7, output.center().y, middle + 0.7, y)
+        half = 0.6 if target == "side" else 0.4
+        stack(top, (middle - 0.7, y - half, middle + 0.7, y + half), "M3", "M4")
         stack(top, (supply_end.left + 0.2, supply_end.bottom, supply_end.right - 0.2, supply_end.top), "M1", "M4")
         rect(top, "M4", supply_end.left + 0.2, supply_end.center().y, supply_end.right - 0.2, supply.center().y)
-        widen(ends, target, middle - 0.4, middle + 0.4)
+        widen(ends, target, middle - 0.7, middle + 0.7)
 
     # Load capacitor halves, their gnd plates bridged and joined to the gnd centre line
     plates = []
@@ -553,8 +569,13 @@ def draw_side(sign):
     for name, (low, high) in ends.items():
         net = side[name]
         edge = EDGE[net]
-        drawn = line("M4", min(low, edge - 0.5), max(high, edge + 0.5), sign * LINES[name], 0.7 if name == "side" else 0.8)
-        stack(top, (edge - 0.5, sign * LINES[name] - 0.35, edge + 0.5, sign * LINES[name] + 0.35), "M3", "M4")
+        width = 1.2 if name == "side" else 0.8
+        drawn = line("M4", min(low, edge - 0.7), max(high, edge + 0.7), sign * LINES[name], width)
+        low_y, high_y = LINES[name] - width / 2, LINES[name] + width / 2
+        if name in starts:
+            low_y, high_y = (low_y, high_y + 0.4) if name == "lower" else (low_y - 0.4, high_y)
+            rect(top, "M4", starts[name], sign * low_y, edge, sign * high_y)
+        stack(top, (edge - 0.7, sign * low_y, edge + 0.7, sign * high_y), "M3", "M4")
         if name in ("lower", "upper"):
             label(net, "M4", drawn)
     return plates
@@ -563,7 +584,7 @@ def draw_side(sign):
 plates = {sign: draw_side(sign) for sign in (1, -1)}
 for net, x in EDGE.items():
     ys = [sign * LINES[name] for sign in (1, -1) for name, other in SIDES[sign].items() if other == net]
-    rect(top, "M3", x - 0.5, min(ys) - 0.35, x + 0.5, max(ys) + 0.35)
+    rect(top, "M3", x - 0.6, min(ys) - 0.35, x + 0.6, max(ys) + 0.35)
 
 
 # Bias legs on the left: vlb above (rb1, mb1, cb1), vq below (rb2, mb2, cb2). The decoupling capacitors'
@@ -605,8 +626,9 @@ legs = {sign: bias_leg(sign, f"{net}_cap", f"{net}_resistor", OUTER[net]) for si
 supply_ends = [supply_end.center().y for _, supply_end in legs.values()]
 vcc = rect(top, "M3", VCC_X - 0.5, min(supply_ends) - 0.3, VCC_X + 0.5, max(supply_ends) + 0.3)
 label("vcc", "M3", vcc)
+rect(top, "M3", VCC_X - 2.0, -VCC_Y - 0.4, VCC_X + 0.5, VCC_Y + 0.4)
 for sign in (1, -1):
-    stack(top, (VCC_X - 0.5, sign * VCC_Y - 0.4, VCC_X + 0.5, sign * VCC_Y + 0.4), "M3", "M4")
+    stack(top, (VCC_X - 2.0, sign * (VCC_Y + 0.4), VCC_X + 0.5, sign * (VCC_Y - 2.0)), "M3", "M4")
 
 
 SINK_Y, SINK_RISER, VBN_START = 90.0, VCC_X + 5.1, -78.3  # sink centres, gnd riser, start of the vbn lines
@@ -619,10 +641,12 @@ def sink(sign, net_x):
     _, width, _, _ = SIZES["bias_sink"]
     drain, source, gate = stripe(top, "bias_sink", VCC_X + 0.1, sign * SINK_Y - width / 2, sign)
     end = source.top if sign > 0 else source.bottom
+    rect(top, "M1", drain.left - 0.3, drain.bottom, drain.right, drain.top)
+    rect(top, "M1", source.left, source.bottom, source.right + 0.3, source.top)
 
     # Drain across to the outer line, beyond the ends of the output and edge lines
     y = end - sign * 0.6
-    stack(top, (drain.left, y - 0.3, drain.right, y + 0.3), "M1", "M2")
+    stack(top, (drain.left, y - 0.5, drain.right, y + 0.5), "M1", "M2")
     line("M2", drain.left, net_x + 0.5, y, 0.6)
     stack(top, (net_x - 0.5, y - 0.3, net_x + 0.5, y + 0.3), "M2", "M3")
 
