@@ -191,7 +191,7 @@ blocks from their schematics, with estimated wire loads and junction areas. "Mod
 with its parameters from block runs of the same netlists at the same corner. "Logic" means
 Icarus and OpenROAD.
 
-.. list-table:: Electrical characteristics (CI run on commit 2b134a2)
+.. list-table:: Electrical characteristics (CI run on commit c221c41)
    :header-rows: 1
 
    * - Parameter
@@ -204,32 +204,32 @@ Icarus and OpenROAD.
      - View
    * - Conversion gain, RF pins to IF load
      - all corners
-     - 13.34
-     - 14.71
-     - 15.19
+     - 13.32
+     - 14.69
+     - 15.17
      - dB
      - at least 8
      - extracted
    * - First-image (4.9 GHz) rejection
      - all corners
-     - 64.35
-     - 65.62
-     - 65.62
+     - 64.25
+     - 66.96
+     - 66.96
      - dB
      - at least 30
      - extracted
    * - Second-image (5.88 GHz) rejection
      - all corners
-     - 49.55
-     - 68.15
-     - 68.15
+     - 49.52
+     - 68.00
+     - 68.00
      - dB
      - at least 30
      - extracted
    * - Lesser of the two image rejections
      - tt
      -
-     - 65.62
+     - 66.96
      -
      - dB
      - at least 30
@@ -245,7 +245,7 @@ Icarus and OpenROAD.
    * - Supply current, LOs running, test mode off
      - tt, 3.3 V
      -
-     - 21.86
+     - 21.71
      -
      - mA
      - at most 30
@@ -253,7 +253,7 @@ Icarus and OpenROAD.
    * - Input IP3, two tones near 5.9 GHz (stretch)
      - tt
      -
-     - -6.84
+     - -6.75
      -
      - dBm
      - at least -10
@@ -261,7 +261,7 @@ Icarus and OpenROAD.
    * - Test-pin gain split minus direct measurement
      - tt, worse of balanced and skewed
      -
-     - 0.0015
+     - 0.026
      -
      - dB
      - at most 0.2
@@ -269,7 +269,7 @@ Icarus and OpenROAD.
    * - Test-pin phase split minus direct measurement
      - tt, worse of balanced and skewed
      -
-     - 0.21
+     - 0.19
      -
      - degree
      - at most 1
@@ -284,24 +284,24 @@ Icarus and OpenROAD.
      - model on extracted-core parameters
    * - Model first-image rejection without mismatch
      - all corners
-     - 65.59
-     - 69.71
-     - 69.71
+     - 64.65
+     - 71.33
+     - 71.33
      - dB
      - at least 30
      - model
    * - Model second-image rejection without mismatch
      - all corners
-     - 49.55
-     - 69.89
-     - 69.89
+     - 49.15
+     - 67.36
+     - 67.36
      - dB
      - at least 30
      - model
    * - Model first-image rejection minus transistor value
      - tt
      -
-     - 0.83
+     - 0.32
      -
      - dB
      - at most 2
@@ -332,8 +332,9 @@ Icarus and OpenROAD.
      - logic
 
 Min and max are the least and greatest over ss_cold, tt and ff_hot, and typ is tt. All of them
-come from the CI run on commit 2b134a2 (``.ci/run`` in a fresh clone, 22 December 2026), in
-which every row of the chip met its limit with the LO1 network and both mixers drawn. With the
+come from the CI run on commit c221c41 (``.ci/run`` in a fresh clone, 23 December 2026), which
+ended SIGNOFF PASS on the chip and on each drawn block with the LO1 network and both mixers
+drawn. With the
 front end drawn the first image lies near 70 dB, under the residue of the loaded polyphase's
 slow mode in the chain bench's 300 ns run, so the chain's first-image figures are that floor.
 The 800 ns reference settles to 72.0 dB at tt (design notes, model against the chain with the
@@ -346,12 +347,13 @@ image at the two extreme corners follows the polyphase filter, whose own sequenc
 
 The corner curves above and the mismatch histogram below were drawn by ``make plots`` from the
 CI run on commit 8f1a43f, with the second mixer and the polyphase filter drawn and the front end
-still schematic; they have not been redrawn from the run on commit 2b134a2. The channel and
+still schematic; they have not been redrawn from the run on commit c221c41. The channel and
 sensitivity curves come from ``make sweeps`` on commit 6f286b8, also before the front end was
 drawn.
 
-The second image is read from 500 ns. At ss_cold it reads 49.45 dB there against 49.25 dB
-settled in an 800 ns run, and at tt 67.8 dB against 66.8 dB (design notes, convergence study).
+The second image is read from 500 ns. At ss_cold it reads 49.53 dB there against 49.24 dB
+settled in an 800 ns run (`make convergence CORNER=ss_cold` on commit 1f41386), and at tt 67.8 dB
+against 66.8 dB on an earlier commit (design notes, convergence study).
 
 Rejection across the channel
 ----------------------------
@@ -393,11 +395,14 @@ Mismatch
 The mismatch bench draws 40 samples with fixed seeds at the typical process, 2.7 V and -40 C,
 simulates the signal path once a sample (benches/mismatch.sp, the four drawn blocks from their
 extracted layouts) and takes both rejections from the chip model. In the CI run on commit
-2b134a2 all 40 samples reached 28 dB on both images (the row asks for 38). The first image
-ranged from 33.6 to 57.6 dB (median 42.2 dB) and the second from 38.0 to 69.1 dB (median
-49.2 dB). The LO1 I/Q phase ranged from 89.05 to 90.91 degrees (standard deviation 0.45
-degree), and the gain from 14.95 to 15.53 dB. In the least sample on the first image (33.6 dB)
-the two first-stage paths differ by 0.24 dB in gain and lie 90.43 degrees apart.
+c221c41 all 40 samples reached 28 dB on both images (the row asks for 38). The first image
+ranged from 33.1 to 61.6 dB (median 42.5 dB) and the second from 35.9 to 75.9 dB (median
+48.7 dB). The LO1 I/Q phase ranged from 87.90 to 91.34 degrees (standard deviation 0.60
+degree), and the gain from 14.91 to 15.46 dB. In the least sample on the first image (33.1 dB)
+the two first-stage paths differ by 0.24 dB in gain and the LO1 phases lie 89.20 degrees
+apart. The first stage is read over 5 to 15 ns, where a mismatch sample's IF1 offset is still
+decaying; that moves single samples' first image by several dB either way but not the row
+(design notes, first-stage readings ride on the IF1 offset's drift).
 
 Test mode
 ---------
@@ -466,13 +471,13 @@ model bench runs it at tt with LO1 running through that run as well, since the 5
 feedthrough on the IF1 nodes moves the first image by about 2 dB near 72 dB, and compares the
 model's first-image rejection with a 500 ns chain run read from 400 ns.
 
-In the CI run on commit 2b134a2 the model bench read the first image at 70.21 dB from the
-model and 69.38 dB from the chain at tt, 0.83 dB apart against the 2 dB that the agreement row
-allows; its decks took 622 s of ngspice CPU. The same run's nominal mismatch decks (LO1 at
+In the CI run on commit c221c41 the model bench read the first image at 71.17 dB from the
+model and 70.85 dB from the chain at tt, 0.32 dB apart against the 2 dB that the agreement row
+allows; its decks took 473 s of ngspice CPU. The same run's nominal mismatch decks (LO1 at
 rest in the second stage) and chain runs compare as follows. The chain's first-image figures
 here are the floor of its 300 ns run, and the agreement row is held at tt only:
 
-.. list-table:: Model without mismatch against the chain (CI run on commit 2b134a2)
+.. list-table:: Model without mismatch against the chain (CI run on commit c221c41)
    :header-rows: 1
 
    * - Corner
@@ -481,23 +486,24 @@ here are the floor of its 300 ns run, and the agreement row is held at tt only:
      - Second image, model
      - Second image, chain
    * - ss_cold
-     - 65.59 dB
-     - 64.35 dB
-     - 49.55 dB
-     - 49.55 dB
+     - 64.65 dB
+     - 64.25 dB
+     - 49.15 dB
+     - 49.52 dB
    * - tt
-     - 69.71 dB
-     - 65.62 dB
-     - 69.89 dB
-     - 68.15 dB
+     - 71.33 dB
+     - 66.96 dB
+     - 67.36 dB
+     - 68.00 dB
    * - ff_hot
-     - 68.90 dB
-     - 65.54 dB
-     - 50.85 dB
-     - 50.69 dB
+     - 70.42 dB
+     - 66.45 dB
+     - 50.87 dB
+     - 50.70 dB
 
-The model's optimistic first image at ss_cold, traced on the two-block drawing to about 3 dB,
-has not been traced further; the LO1 feedthrough term above is the first candidate.
+The model's first image at ss_cold, about 3 dB optimistic on the two-block drawing, reads
+0.4 dB above the chain in this run; the cause has not been traced, and the LO1 feedthrough term
+above is the first candidate.
 
 Layout
 ------
@@ -506,7 +512,7 @@ The LO1 quadrature network, the first mixer, the second mixer's four cores and t
 filter are drawn by klayout.db scripts (layout/CELL.py) with the kit's PCells; the pictures
 come from ``make pictures``. The blocks that are not drawn (bias, LO2 network, IF buffer and
 test mux) are simulated from their schematics with estimated wire loads. In the CI run on
-commit FINAL_COMMIT every drawn block passed the kit's DRC and matched its schematic in LVS.
+commit c221c41 every drawn block passed the kit's DRC and matched its schematic in LVS.
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +532,7 @@ commit FINAL_COMMIT every drawn block passed the kit's DRC and matched its schem
        common-centroid 2 x 2; ground walls between the LO couplers, the RF coupler and the
        loads; the IF1 lanes leave in the second mixer's order
    * - second_mixer
-     - 68,083 um2
+     - 68,799 um2
      - four mirrored quadrants, the IF1 I cores and the IF1 Q cores each on a diagonal, so a
        linear gradient cancels in pattern D; each load capacitor in two halves, so every if2
        net takes one edge line; the I and Q IF1 pairs cross at the centre under a grounded
@@ -549,8 +555,7 @@ Sign-off
 --------
 
 ``make test`` runs the unit tests and then ``signoff run`` on each configuration in signoff/.
-Only a run whose last line is SIGNOFF PASS is signed off. The CI run pinned to two cores on
-commit e4280cb ended SIGNOFF PASS on all five configurations (the chip, and the four drawn
-blocks on their own with DRC, LVS and extraction), with all three planted faults of the chip
-and the four layout faults caught.
-signoff/pending holds one item of the project's own, the cost of the proof.
+Only a run whose last line is SIGNOFF PASS is signed off. The CI run on commit c221c41 ended
+SIGNOFF PASS on all five configurations (the chip, and the four drawn blocks on their own with
+DRC, LVS and extraction), with all three planted faults of the chip and the four layout faults
+caught, in 83.2 CPU-minutes and 15 min 46 s on 8 cores. signoff/pending is empty.

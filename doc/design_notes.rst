@@ -476,6 +476,14 @@ less current (tail 1.276 mA against 1.306 mA at tt). The block's own row reads 0
 0.171 degree at tt, ss_cold and ff_hot (`signoff run signoff/lo1_quadrature.toml`, commit
 6c2de05), and the limiter outputs fell from 0.641 to 0.612 V at tt.
 
+The CI run on commit c221c41 (`.ci/run` in a fresh clone beside a copy of shared/, empty HOME,
+8 cores), with all of the above and every drawn block's DC wiring at half the current-density
+table, ended SIGNOFF PASS on all five configurations in 83.2 CPU-minutes and 15 min 46 s,
+75.9 % of the base commit's 109.6 CPU-minutes on the same machine that day (76.5 % of the run
+the day before). The chain took 498, 628 and 491 s at tt, ss_cold and ff_hot, the testpin bench
+885 s, the mismatch samples 1313 s, the model bench 473 s and iip3 163 s. Commit 47ea066,
+before the second mixer's wiring was widened, took 80.1 CPU-minutes.
+
 `make convergence CORNER=ss_cold` on commit 1f41386 (four drawn blocks, the new test mux and
 the two-finger LO1 sinks; ngspice CPU 3483 s) read converged: against the 800 ns reference the
 bench read the gain 0.034 dB high, the first image at 64.26 against 64.16 dB and the second
@@ -504,10 +512,14 @@ cannot widen, and as the two sides are mirror images the fences carry no DC. The
 reads 79.7, 78.9 and 79.5 dB at tt, ss_cold and ff_hot (`signoff run
 signoff/first_mixer.toml`, commit 5879064).
 
-The second mixer is not yet held to it. By the same read its vcc Metal4 load lines (0.8 um)
-carry 2.19 mA at ff_hot, with 4 Via3 cuts at 0.55 mA each, its vcc and gnd Metal3 lines
-(1.0 um) 2.41 mA, and its core tail links (0.6 um Metal2) 1.10 mA, up to 1.4 times the table
-and over the half that the other blocks keep. It stays on the pending list.
+The second mixer followed (commit 4665b27). Its vcc Metal4 load lines had carried 2.19 mA in
+0.8 um with 4 Via3 cuts, its vcc and gnd Metal3 lines 2.41 mA in 1.0 um, the ground stack to
+the TopMetal2 lane 4.82 mA through one TopVia1 cut, and the if2i_n and if2q_n edge stacks
+1.09 mA through 2 Via3 cuts, up to 3.4 times the table. Each line now grows away from its I/Q
+neighbour, so the gaps between I and Q stay as they were. The block grew by 1 % to 68,799 um2,
+its core balance reads 0.004 % at every corner, and the if2 nets' spread in all stays at
+3.15 fF. The IF1 nets' spread to ground grew by 0.003 fF, where the 2.5 um gnd line in the IF1
+channel meets the Q pair's Metal5 crossings; it cannot be narrower for its 2.42 mA.
 
 Convergence study of the chain bench
 ------------------------------------

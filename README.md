@@ -23,31 +23,29 @@ test_en, tclk --> sequencer (SystemVerilog, d_cosim in the benches) ---------+
 
 ## Results
 
-The figures come from the CI run of 22 December 2026 on commit 2b134a2 (`.ci/run` in a fresh
-clone, 8 cores), in which every row of the chip met its limit with four blocks drawn. That run
-ended SIGNOFF FAIL on its planted half_ring_capacitor fault, whose patch had left the capacitor
-unconnected, and stopped there. Commit e4280cb mends the patch, and the commits after it change
-only comments and documents. "Extracted
-core" means that lo1_quadrature, first_mixer, second_mixer and polyphase are simulated from
-their extracted layouts and the other blocks (bias, lo2_quadrature, if_buffer, test_mux) from
-their schematics with estimated wire loads and junction areas. doc/datasheet.rst gives every
-corner, the model's figures and the curves.
+The figures come from the CI run of 23 December 2026 on commit c221c41 (`.ci/run` in a fresh
+clone beside a copy of shared/, empty HOME, 8 cores), which ended SIGNOFF PASS on all five
+configurations with every planted fault caught. The commits after it change only documents.
+"Extracted core" means that lo1_quadrature, first_mixer, second_mixer and polyphase are
+simulated from their extracted layouts and the other blocks (bias, lo2_quadrature, if_buffer,
+test_mux) from their schematics with estimated wire loads and junction areas. doc/datasheet.rst
+gives every corner, the model's figures and the curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Lesser of the two image rejections, typical | at least 30 dB | 65.6 dB | tt | met, extracted core |
-| First-image (4.9 GHz) rejection | at least 30 dB | 64.3 dB | ss_cold (65.6 dB at tt, 65.5 dB at ff_hot) | met, extracted core |
-| Second-image (5.88 GHz) rejection | at least 30 dB | 49.5 dB | ss_cold (50.7 dB at ff_hot, 68.2 dB at tt) | met, extracted core |
+| Lesser of the two image rejections, typical | at least 30 dB | 67.0 dB | tt | met, extracted core |
+| First-image (4.9 GHz) rejection | at least 30 dB | 64.3 dB | ss_cold (67.0 dB at tt, 66.5 dB at ff_hot) | met, extracted core |
+| Second-image (5.88 GHz) rejection | at least 30 dB | 49.5 dB | ss_cold (50.7 dB at ff_hot, 68.0 dB at tt) | met, extracted core |
 | Voltage conversion gain, RF pins to IF load | at least 8 dB | 13.3 dB | ff_hot (14.7 dB at tt, 15.2 dB at ss_cold) | met, extracted core |
 | Largest npn13G2 Vce in a Gilbert stack | at most 1.5 V | 1.03 V | ss_cold at 3.6 V, 125 C | met, extracted core |
-| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 33.6 and 38.0 dB) | met, model on extracted-core parameters |
-| Test-pin gain split against direct measurement | at most 0.2 dB | 0.002 dB | tt, worse of balanced and skewed | met, extracted core |
-| Test-pin phase split against direct measurement | at most 1 degree | 0.21 degree | tt, worse of balanced and skewed | met, extracted core |
-| Supply current at 3.3 V | at most 30 mA | 21.9 mA | tt | met, extracted core |
+| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 33.1 and 35.9 dB) | met, model on extracted-core parameters |
+| Test-pin gain split against direct measurement | at most 0.2 dB | 0.026 dB | tt, worse of balanced and skewed | met, extracted core |
+| Test-pin phase split against direct measurement | at most 1 degree | 0.19 degree | tt, worse of balanced and skewed | met, extracted core |
+| Supply current at 3.3 V | at most 30 mA | 21.7 mA | tt | met, extracted core |
 | Input IP3 (stretch) | at least -10 dBm | -6.8 dBm | tt | met, extracted core |
-| Model first-image rejection against transistors | within 2 dB | 0.83 dB | tt (70.21 dB model, 69.38 dB chain) | met, model and extracted core |
-| Model first-image rejection without mismatch (own row) | at least 30 dB | 65.6 dB | ss_cold (69.7 dB at tt, 68.9 dB at ff_hot) | met, model |
-| Model second-image rejection without mismatch (own row) | at least 30 dB | 49.5 dB | ss_cold (50.9 dB at ff_hot, 69.9 dB at tt) | met, model |
+| Model first-image rejection against transistors | within 2 dB | 0.32 dB | tt (71.17 dB model, 70.85 dB chain) | met, model and extracted core |
+| Model first-image rejection without mismatch (own row) | at least 30 dB | 64.7 dB | ss_cold (71.3 dB at tt, 70.4 dB at ff_hot) | met, model |
+| Model second-image rejection without mismatch (own row) | at least 30 dB | 49.2 dB | ss_cold (50.9 dB at ff_hot, 67.4 dB at tt) | met, model |
 | Sequencer bench errors, reset unknowns, flow violations | 0 each | 0, 0, 0 | RTL, gate netlist, stock flow | met, logic |
 | Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 9.02 ns and 0.145 ns | 66.7 MHz tclk | met, logic |
 
@@ -57,11 +55,15 @@ that floor, not the settled value (72.0 dB at tt in an 800 ns reference before t
 tails became single fingers). The chain's rows only need 1 dB of accuracy below 60 dB, which
 holds. The model bench reads its own first image from 400 ns, and measures the second stage
 with LO1 running (design notes, model against the chain with the drawn front end). The second
-image is read from 500 ns, where it is within 0.2 dB of its settled value at ss_cold. The
+image is read from 500 ns, where it is within 0.3 dB of its settled value at ss_cold (`make
+convergence CORNER=ss_cold` on commit 1f41386). The
 test clock is 66.7 MHz, which keeps the 16-cycle windows and shortens the testpin runs from
 980 to 818 ns; the readout's phase error rose from 0.10 to 0.21 degree, because each reading
 now starts 137.5 ns after its window opens instead of 215 ns. The skewed test-pin case loads
-if2q with a kit resistor and capacitor, a true split of 0.92 dB and 87.0 degrees.
+if2q with a kit resistor and capacitor, a true split of 0.92 dB and 87.0 degrees. With the
+test mux of 19 MOS devices the gain-split error rose from 0.002 to 0.026 dB: the taps still
+drift by tens of microvolts through the first reading, and the old mux's reference path had
+happened to cancel most of it (design notes, fewer devices in every whole-chip run).
 
 Each drawn block has a configuration of its own, with DRC, LVS, one row on the block alone and
 a planted layout fault that LVS catches. Each ended in SIGNOFF PASS in `signoff run` on the
@@ -69,10 +71,10 @@ commit named beside it:
 
 | Block | Row | Worst | Area | Run |
 |---|---|---|---|---|
-| lo1_quadrature | quadrature error at the limiter outputs, loaded by the first mixer, at most 0.5 degree | 0.171 degree (ff_hot) | 31,432 um2 | 6c2de05 |
-| first_mixer | first-image rejection that the pair's own split allows, one LO phase into both cells, at least 48 dB | 78.9 dB (ss_cold) | 18,482 um2 | 5879064 |
-| second_mixer | larger core gain pattern B or D, at most 0.2 % | 0.005 % (ff_hot) | 68,083 um2 | b20ff11 |
-| polyphase | sequence rejection at 10 MHz, at least 45 dB | 49.7 dB (ff_hot; 76.1 dB at tt) | 106,860 um2 | 8f1a43f |
+| lo1_quadrature | quadrature error at the limiter outputs, loaded by the first mixer, at most 0.5 degree | 0.171 degree (ff_hot) | 31,432 um2 | c221c41 |
+| first_mixer | first-image rejection that the pair's own split allows, one LO phase into both cells, at least 48 dB | 78.9 dB (ss_cold) | 18,482 um2 | c221c41 |
+| second_mixer | larger core gain pattern B or D, at most 0.2 % | 0.004 % (ff_hot) | 68,799 um2 | c221c41 |
+| polyphase | sequence rejection at 10 MHz, at least 45 dB | 49.7 dB (ff_hot; 76.1 dB at tt) | 106,860 um2 | c221c41 |
 
 ![LO1 quadrature network](doc/lo1_quadrature_layout.png)
 ![first mixer](doc/first_mixer_layout.png)
@@ -83,37 +85,34 @@ commit named beside it:
 
 CPU time differs by more than two times between machines, so the cost is held as a ratio
 against the signed-off commit 01504e3, run by `.ci/run` in a fresh clone beside a copy of
-shared/ with an empty HOME on the same 8-core machine, one run after the other, with nothing
-else running. The aim is 80 % of that base. One ngspice thread per run; the command benches
+shared/ with an empty HOME on the same 8-core machine. The aim is 80 % of that base. One ngspice thread per run; the command benches
 report the CPU of their ngspice processes and the deck benches ngspice's analysis time, taken
 while the rest of the run went on beside them.
 
-| Bench | Base, 01504e3 | Now, 2b134a2 | What changed |
+| Bench | Base, 01504e3 | Now, c221c41 | What changed |
 |---|---|---|---|
-| chain, tt | 731 s | 659 s | second image by the trapezoidal rule, read from 500 ns (600 ns run) |
-| chain, ss_cold | 1257 s | 909 s | as at tt |
-| chain, ff_hot | 718 s | 660 s | as at tt |
-| testpin | 1214 s | 1116 s | two runs of 818 ns instead of 980 ns, at a 66.7 MHz test clock |
-| mismatch, 40 samples | 1537 s | 1537 s | none; the drawn front end's cost and the single-finger mixer sinks cancel |
-| mismatch, nominal at 3 corners | 82 s | 95 s | the drawn front end |
-| model | 356 s | 622 s | second stage with LO1 running (89 s), first image for 500 ns |
-| iip3 | 248 s | 208 s | the trapezoidal rule at a 10 ps cap |
-| stack, supply | 91 s | 76 s | |
-| whole run (.ci/run, every process) | 108.7 min, 18 min 20 s | 102.0 min, 18 min 17 s | 93.8 % of the base |
+| chain, tt | 733 s | 498 s | second image by the trapezoidal rule, read from 500 ns (600 ns run); fewer MOS devices in every step |
+| chain, ss_cold | 1257 s | 628 s | as at tt |
+| chain, ff_hot | 721 s | 491 s | as at tt |
+| testpin | 1269 s | 885 s | two runs of 818 ns instead of 980 ns, at a 66.7 MHz test clock; the test mux with 19 MOS devices instead of 60 |
+| mismatch, 40 samples | 1513 s | 1313 s | the LO1 network's sinks as two fingers, the mixers' tails and sinks as single fingers, against the drawn front end's wiring |
+| mismatch, nominal at 3 corners | 85 s | 82 s | as above |
+| model | 368 s | 473 s | second stage with LO1 running, first image for 500 ns |
+| iip3 | 256 s | 163 s | the trapezoidal rule at a 10 ps cap, fewer MOS devices |
+| stack, supply | 80 s | 60 s | fewer MOS devices |
+| whole run (.ci/run, every process) | 109.6 min, 19 min 16 s | 83.2 min, 15 min 46 s | 75.9 % of the base |
 
-The whole run is at 93.8 % of the base, short of the 80 % aim, and stays on the pending list.
-A later whole run on commit 3b03fbf (same code and rows, all five configurations SIGNOFF PASS)
-took 112.6 CPU-minutes and 20 min 46 s, 103.6 % of the base, with every bench 5 to 10 % dearer
-than in the run above; runs of one commit on one machine spread by that much, so the base was
-run once and the ratio is known only to about 10 %.
-The attempts, and what each was worth, are in the design notes (cost of the proof with the
-front end drawn). The 2b134a2 run stopped after the chip configuration, before the
-lo1_quadrature, polyphase and second_mixer configurations, which take about a minute
-together. The same `.ci/run` pinned to two cores of this machine (`taskset -c 0,1`) on commit
-e4280cb ended SIGNOFF PASS on all five configurations with every planted fault caught, in
-56 min 14 s of wall time and 109.7 CPU-minutes. This machine is the faster of the two that the
-review named, so a slow 2-core machine may need about twice that wall time, near CI's 120
-minutes.
+Both runs were made on 23 December 2026 on this 8-core machine (the base while short block
+benches ran beside it in its first minutes). The base commit run the day before on the same
+machine took 108.7 CPU-minutes (76.5 % against that one), and commit 47ea066, which differs
+only in the second mixer's DC wiring, took 80.1 CPU-minutes and 14 min 58 s (73.0 %). Two runs
+of one commit on this machine have spread by up to 10 %. The whole-chip runs sit on their step caps, so their cost is
+the step count times the cost of one step, and a step is mostly device evaluation: a PSP MOS
+device costs about four times a kit resistor and twice an npn13G2. The test mux held 60 of the
+chip's 115 MOS devices, and the LO1 network 28 (design notes, fewer devices in every
+whole-chip run). An earlier pinned run (`taskset -c 0,1`, commit e4280cb, 109.7 CPU-minutes)
+took 56 min 14 s on two cores of this machine; this machine is the faster of the two that the
+review named.
 
 ## Using it
 
