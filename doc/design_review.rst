@@ -202,10 +202,11 @@ case yet, the row says so and the item is on the pending list.
        gate finger into a device
      - serious
      - Second-image runs and iip3 by the trapezoidal rule, the test clock at
-       66.7 MHz, and the drawn blocks' sinks as single fingers. The whole run is
-       held against the signed-off commit on the same machine
-     - both CI runs, bench by bench, in the README; not yet at the 80 % aim
-       (see the CPU section of the README)
+       66.7 MHz, the mixers' sinks as single fingers, the LO1 sinks as two, and
+       the test mux with 19 MOS devices instead of 60. The whole run is held
+       against the signed-off commit on the same machine
+     - the CI run on commit c221c41 against the base commit, bench by bench, in
+       the README: 83.2 against 109.6 CPU-minutes, 75.9 %
    * - 21
      - Trim from one reading copies second-stage mismatch into the first image
      - Balancing the test-mode reading I = g1I gII R_I against Q = g1Q gQI R_Q
