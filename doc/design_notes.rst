@@ -326,7 +326,9 @@ Magic extracts no inductance. Each LO1 output runs 13.4 um of Metal2 and 49.4 um
 lane to the block edge, 63 um or about 63 pH at 1 nH/mm. Into about 55 fF (the quad input and
 the lane) from the follower's 26 ohm, w^2 LC is about 0.004, so the amplitude at the mixer
 rises by about 0.4 % and the phase moves by about 0.01 degree, by hand. The four lanes are
-mirror images of equal length, so the shift is common to I and Q. The first mixer's own LO
+mirror images of equal length, so the shift is common to I and Q. With the two-finger sinks
+and widened wiring (commit 6c2de05) the Metal3 lanes run about 85 um, about 100 pH in all into
+about 60 fF, so w^2 LC is about 0.007 and the shift stays near 0.02 degree and common to both. The first mixer's own LO
 lines are 40 and 55 um, 1.3 and 1.8 ohm at 5.4 GHz, the same in both cells.
 
 Drawing the first mixer
