@@ -558,4 +558,5 @@ Sign-off
 Only a run whose last line is SIGNOFF PASS is signed off. The CI run on commit c221c41 ended
 SIGNOFF PASS on all five configurations (the chip, and the four drawn blocks on their own with
 DRC, LVS and extraction), with all three planted faults of the chip and the four layout faults
-caught, in 83.2 CPU-minutes and 15 min 46 s on 8 cores. signoff/pending is empty.
+caught, in 83.2 CPU-minutes and 15 min 46 s on 8 cores. Pinned to two cores (commit 8448faf,
+documents only since) it took 44 min 11 s. signoff/pending is empty.

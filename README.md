@@ -110,9 +110,11 @@ of one commit on this machine have spread by up to 10 %. The whole-chip runs sit
 the step count times the cost of one step, and a step is mostly device evaluation: a PSP MOS
 device costs about four times a kit resistor and twice an npn13G2. The test mux held 60 of the
 chip's 115 MOS devices, and the LO1 network 28 (design notes, fewer devices in every
-whole-chip run). An earlier pinned run (`taskset -c 0,1`, commit e4280cb, 109.7 CPU-minutes)
-took 56 min 14 s on two cores of this machine; this machine is the faster of the two that the
-review named.
+whole-chip run). The same `.ci/run` pinned to two cores of this machine (`taskset -c 0,1`, commit 8448faf,
+which changes only documents after c221c41) ended SIGNOFF PASS on all five configurations in
+44 min 11 s and 85.6 CPU-minutes, against 56 min 14 s for commit e4280cb the day before. This
+machine is the faster of the two that the review named, so a slow 2-core machine may need about
+twice that.
 
 ## Using it
 
