@@ -8,7 +8,7 @@
 * A ratioed pull-down against a high-value poly load: it draws no current while its
 * input is low, which every input is in normal mode, and about 15 uA in test mode.
 .subckt test_mux_level_shifter vcc gnd in out outb
-* 1.08 V on the gate at ss_cold still sinks several times the load's 12 uA
+* with 1.08 V on its gate it holds outb at 16 mV at ss_cold (bcs passives, 2.7 V)
 xmdn outb in gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 * 200 kohm, a few ns with the inverter and switch gates behind it
 xrload vcc outb gnd rhigh w=0.5u l=73.5u b=0
@@ -30,8 +30,8 @@ xlsq vcc gnd sel_q selq selq_b test_mux_level_shifter
 * Tails
 * The three tap-level followers run from poly resistors to one foot switch, so no tap
 * signal reaches a bias line through a tail's gate overlap. Equal resistors make them
-* equal sources, about 300 ohm each. At tt the emitters sit near 2.3 V, so 22 kohm
-* gives 100 uA (70 uA at ss_cold, 125 uA at ff_hot).
+* equal sources, about 300 ohm each. The emitters sit near 2.3 V at tt (1.7 V at ss_cold,
+* 2.7 V at ff_hot), so 22 kohm gives about 105 uA (75 and 125 uA).
 xrti emit_i foot gnd rppd w=1u l=84u b=0
 xrtq emit_q foot gnd rppd w=1u l=84u b=0
 xrtref emit_ref foot gnd rppd w=1u l=84u b=0
@@ -39,8 +39,8 @@ xrtref emit_ref foot gnd rppd w=1u l=84u b=0
 * drain carries only the pin's 1.3 mV, and its source sits on the foot, so it is off in
 * normal mode.
 xmtout out_emit vbn foot gnd sg13_hv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* About 0.5 mA through 25 ohm. The foot's 13 mV moves each tail by under 1 %, and the
-* followers' signal currents reach each other through it 90 dB down.
+* About 0.5 mA. The foot sits at 14 to 25 mV over the corners, which moves each resistor
+* tail by about 1 %.
 xmfoot foot test_hv gnd gnd sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 
 * Replica of the tap DC level
@@ -50,6 +50,7 @@ xmfoot foot test_hv gnd gnd sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=9.1p pd=4
 * switches the I+Q reading moves about 0.05 % a millivolt of replica offset; 5.5 units
 * read it 0.25 % low in the chain.
 xrrep vcc replica gnd rppd w=4u l=5.3u b=0
+* drain switch, on in test mode
 xmrepsw replica test_hv rep_drain gnd sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 xmrep rep_drain vbn gnd gnd sg13_hv_nmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 * 0.6 pF to vcc shunts coupled noise above about 700 MHz
@@ -62,7 +63,7 @@ xqq vcc tap_q emit_q gnd npn13G2 Nx=1
 xqref vcc replica emit_ref gnd npn13G2 Nx=1
 
 * Path switches
-* The followers' emitters sit 1.5 to 2.7 V up, where a pmos alone passes them: about
+* The followers' emitters sit 1.7 to 2.7 V up, where a pmos alone passes them: about
 * 0.9 kohm at tt, the same in all four, and small beside the 5.2 kohm summing resistors.
 xmswi emit_i seli_b end_i vcc sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 xmswiref emit_ref seli end_i vcc sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
@@ -82,8 +83,8 @@ xrsq end_q sum gnd rppd w=2u l=40u b=0
 * diode matches the EF at the same current
 xqdrop vcc vcc out_col gnd npn13G2 Nx=1
 xqout out_col sum out_emit gnd npn13G2 Nx=1
-* A transmission gate: the emitter sits near 0.6 V at ss_cold, where the nmos passes it,
-* and near 1.4 V at tt. About 630 ohm at 1.5 V, in series with 500 ohm.
+* A transmission gate: the emitter sits near 0.8 V at ss_cold, where the nmos passes it,
+* and near 1.5 V at tt. About 630 ohm at 1.5 V, in series with 500 ohm.
 xmoutn out_emit test_hv out_switched gnd sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xmoutp out_emit en_b out_switched vcc sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 xrout out_switched test_pin gnd rppd w=2u l=3.6u b=0

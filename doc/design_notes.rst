@@ -443,9 +443,10 @@ The test mux was redrawn with 19 MOS devices (circuits/test_mux.sp):
 - Each level shifter is a thick-oxide nmos, driven straight from the 1.2 V logic, against a
   200 kohm rhigh load, and an inverter: 3 devices where the latch and buffers took 10. It draws
   nothing while its input is low, as every input is in normal mode.
-- The path switches are single pmos devices. The emitters they pass sit 1.5 to 2.7 V up, where
+- The path switches are single pmos devices. The emitters they pass sit 1.7 to 2.7 V up, where
   the nmos of the transmission gates added little. The output switch keeps its nmos, because
-  the output follower's emitter sits near 0.6 V at ss_cold.
+  the output follower's emitter sits near 0.8 V at ss_cold (test_mux block bench, ss
+  transistors, bcs passives, 2.7 V, -40 C).
 - The three tap-level followers run from 22 kohm rppd tails to one foot switch, so no tail
   gate carries tap signal onto a bias line. The output follower keeps a 200 uA sink on vbn
   with its source on the foot, and the replica sink sits on vbn, switched at its drain. The
