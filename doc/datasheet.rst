@@ -165,8 +165,9 @@ run by ``make test`` in CI:
      - two -30 dBm tones at 5.900 and 5.905 GHz, IM3 at the IF load
      - extracted
    * - testpin
-     - test mode through the sequencer (d_cosim), the tester's readout against the I and Q
-       path outputs, balanced and with a skewed Q path
+     - test mode through the sequencer (d_cosim), the tester's readout (one 10 MHz period at
+       the end of each window) against the I and Q path outputs, balanced and with a skewed Q
+       path
      - extracted
    * - mismatch
      - one deck of the signal path per sample (block transients and an .ac run), then the chip
@@ -436,8 +437,11 @@ them.
      - 0
      - nothing; test_done is high until test_en falls
 
-The tester reads the 10 MHz amplitude of each window (I, Q and S as read). The halves cancel,
-so the split is
+The tester reads the 10 MHz amplitude of each window (I, Q and S as read) over one 10 MHz
+period that ends as the window closes, the last 100 ns of each 240 ns window at 66.7 MHz (the
+testpin bench ends its reading 2.5 ns before the selects change). A longer reading of the I
+window takes in test_pin still settling after test_en rises, and fails the readout row. The
+halves cancel, so the split is
 
 * gain split = 20 log10(I / Q),
 * phase split = arccos((S^2 - I^2 - Q^2) / (2 I Q)).

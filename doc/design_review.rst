@@ -252,3 +252,10 @@ case yet, the row says so and the item is on the pending list.
      - requirements.txt lists them, and `make test` installs them first through
        `make setup`
      - .ci/run calls `make test` in a fresh clone with an empty HOME
+   * - 27
+     - Test-pin reading span unstated
+     - Reading the I window's last 200 ns takes in test_pin settling, 1.37 dB
+       and 9.8 degrees off
+     - serious
+     - The datasheet names one 10 MHz period ending as the window closes
+     - testpin bench, which reads that period

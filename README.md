@@ -39,8 +39,8 @@ gives every corner, the model's figures and the curves.
 | Voltage conversion gain, RF pins to IF load | at least 8 dB | 13.3 dB | ff_hot (14.7 dB at tt, 15.2 dB at ss_cold) | met, extracted core |
 | Largest npn13G2 Vce in a Gilbert stack | at most 1.5 V | 1.03 V | ss_cold at 3.6 V, 125 C | met, extracted core |
 | Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 33.1 and 35.9 dB) | met, model on extracted-core parameters |
-| Test-pin gain split against direct measurement | at most 0.2 dB | 0.026 dB | tt, worse of balanced and skewed | met, extracted core |
-| Test-pin phase split against direct measurement | at most 1 degree | 0.19 degree | tt, worse of balanced and skewed | met, extracted core |
+| Test-pin gain split against direct measurement | at most 0.2 dB | 0.026 dB | tt, worse of balanced and skewed, last 10 MHz period of each window | met, extracted core |
+| Test-pin phase split against direct measurement | at most 1 degree | 0.19 degree | tt, worse of balanced and skewed, last 10 MHz period of each window | met, extracted core |
 | Supply current at 3.3 V | at most 30 mA | 21.7 mA | tt | met, extracted core |
 | Input IP3 (stretch) | at least -10 dBm | -6.8 dBm | tt | met, extracted core |
 | Model first-image rejection against transistors | within 2 dB | 0.32 dB | tt (71.17 dB model, 70.85 dB chain) | met, model and extracted core |
