@@ -254,8 +254,8 @@ case yet, the row says so and the item is on the pending list.
      - .ci/run calls `make test` in a fresh clone with an empty HOME
    * - 27
      - Test-pin reading span unstated
-     - Reading the I window's last 200 ns takes in test_pin settling, 1.37 dB
-       and 9.8 degrees off
+     - Over each window's last 200 ns, the testpin bench's tt run in CI on
+       commit 4795764 errs by 1.07 dB and 8.2 degrees
      - serious
-     - The datasheet names one 10 MHz period ending as the window closes
-     - testpin bench, which reads that period
+     - Datasheet names the last 10 MHz period
+     - testpin bench reads that period
