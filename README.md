@@ -25,7 +25,8 @@ test_en, tclk --> sequencer (SystemVerilog, d_cosim in the benches) ---------+
 
 The figures come from the CI run of 23 December 2026 on commit c221c41 (`.ci/run` in a fresh
 clone beside a copy of shared/, empty HOME, 8 cores), which ended SIGNOFF PASS on all five
-configurations with every planted fault caught. The commits after it change only documents.
+configurations with every planted fault caught. The commits after it change only documents and
+comments, and the CI run on commit 4795764 read the same figure for every row.
 "Extracted core" means that lo1_quadrature, first_mixer, second_mixer and polyphase are
 simulated from their extracted layouts and the other blocks (bias, lo2_quadrature, if_buffer,
 test_mux) from their schematics with estimated wire loads and junction areas. doc/datasheet.rst
