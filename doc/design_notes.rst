@@ -281,6 +281,18 @@ polyphase. With the second mixer's tied to ground a 50 ns run took 56 s against 
 and the rest of the difference came from the drawn devices (27 MOS fingers against 10
 devices).
 
+Each tail is one finger, its 110 um of N+ active running from 1.3 um off the axis, under the
+IF1 channel, to 111.3 um, past the core. The kit's rule LU.b asks that every part of N+ active
+outside NWell lie within 20 um of a substrate tie. The kit's KLayout deck passes a whole active
+area when any part of it is that near, so it passed the tails although the cores' npn substrate
+rings reached only their middles, and the parts from 1.3 to about 38 um and from about 94 um
+out lay farther. A substrate tie 1 um wide now runs on the axis between the two tails' sources
+on each side, from the channel edge (9.7 um) to the tails' ends, joined to the gnd source strap
+by Via1 cuts, so no part of a tail lies 10 um or more from a tie. The block keeps its
+68,799 um2, and its core balance at tt still reads 0.004 % (`signoff sim
+signoff/second_mixer.toml core_balance --corner tt`). In the extraction if2i_n gained 0.01 fF
+to ground and if2i_p 0.01 fF in all, and the other if1 and if2 nets kept their capacitances.
+
 Drawing the polyphase filter
 ----------------------------
 

@@ -131,9 +131,9 @@ def capacitor(parent, kind, x, y):
     return placed.boxes("M5")[0], placed.boxes("TM1")[0]
 
 
-def tap(parent, x, y):
-    """A 1 um substrate tie with its lower left corner at (x, y); returns its Metal1."""
-    return Placed(parent, device("ptap1", w="1u", l="1u"), x, y).boxes("M1")[0]
+def tap(parent, x, y, length=1.0):
+    """A 1 um wide substrate tie, length um high, with its lower left corner at (x, y); returns its Metal1."""
+    return Placed(parent, device("ptap1", w="1u", l=f"{length}u"), x, y).boxes("M1")[0]
 
 
 def mos(parent, kind, x, y):
@@ -360,7 +360,7 @@ def draw_quadrant():
     rect(q, "M2", drain.left, middle - 23.0, drain.right + 0.6, middle + 23.0)
     rect(q, "M1", drain.left - 0.3, high, drain.right, drain.top)
     rect(q, "M1", source.left, high, source.right + 0.3, source.top)
-    rect(q, "M2", source.left, low, GND_X, high)
+    QUADRANT["source_strap"] = rect(q, "M2", source.left, low, GND_X, high)
     rect(q, "M3", GND_X - 1.25, 0, GND_X, lo_plate.top)
     cuts(q, "V2", db.DBox(GND_X - 0.5, low, GND_X, high), 0.19, 0.29, 0.05)
     stack(q, gate, "M1", "M3")
@@ -454,6 +454,15 @@ for port, ((left_core, left_key, left_y), (right_core, right_key, right_y)) in R
         line("M5", x - 0.25, HANDOVER, runs[1], 0.5)
         line("TM2", HANDOVER - 1.0, right_x + 1.0, right_y, 2.0)
     label(port, "TM2", lane)
+
+# Substrate ties on the axis between the tails' sources, along the tails above the IF1 channel. The cores' rings
+# reach only the middle of each tail, and LU.b wants every part of its N+ active within 20 um of a tie.
+low, high = CHANNEL, TAIL_BOTTOM + SIZES["tail"][1]
+strap = QUADRANT["source_strap"]
+for sign in (1, -1):
+    tie = tap(top, -0.5, low if sign > 0 else -high, high - low)
+    cuts(top, "V1", db.DBox(tie.left, min(sign * strap.bottom, sign * strap.top), tie.right,
+                            max(sign * strap.bottom, sign * strap.top)), 0.19, 0.29, 0.05)
 
 # Shield and gnd lane, down to the gnd centre line. The centre stack's height was set from the extracted block, so
 # that the Q pair's Metal5 runs past it keep the capacitance they had.
