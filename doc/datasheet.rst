@@ -192,7 +192,7 @@ blocks from their schematics, with estimated wire loads and junction areas. "Mod
 with its parameters from block runs of the same netlists at the same corner. "Logic" means
 Icarus and OpenROAD.
 
-.. list-table:: Electrical characteristics (CI run on commit c221c41)
+.. list-table:: Electrical characteristics (CI run on commit c77d89c)
    :header-rows: 1
 
    * - Parameter
@@ -285,7 +285,7 @@ Icarus and OpenROAD.
      - model on extracted-core parameters
    * - Model first-image rejection without mismatch
      - all corners
-     - 64.65
+     - 64.40
      - 71.33
      - 71.33
      - dB
@@ -293,7 +293,7 @@ Icarus and OpenROAD.
      - model
    * - Model second-image rejection without mismatch
      - all corners
-     - 49.15
+     - 49.44
      - 67.36
      - 67.36
      - dB
@@ -333,7 +333,7 @@ Icarus and OpenROAD.
      - logic
 
 Min and max are the least and greatest over ss_cold, tt and ff_hot, and typ is tt. All of them
-come from the CI run on commit c221c41 (``.ci/run`` in a fresh clone, 23 December 2026), which
+come from the CI run on commit c77d89c (``.ci/run`` in a fresh clone, 24 December 2026), which
 ended SIGNOFF PASS on the chip and on each drawn block with the LO1 network and both mixers
 drawn. With the
 front end drawn the first image lies near 70 dB, under the residue of the loaded polyphase's
@@ -348,7 +348,7 @@ image at the two extreme corners follows the polyphase filter, whose own sequenc
 
 The corner curves above and the mismatch histogram below were drawn by ``make plots`` from the
 CI run on commit 8f1a43f, with the second mixer and the polyphase filter drawn and the front end
-still schematic; they have not been redrawn from the run on commit c221c41. The channel and
+still schematic; they have not been redrawn from the later runs. The channel and
 sensitivity curves come from ``make sweeps`` on commit 6f286b8, also before the front end was
 drawn.
 
@@ -396,9 +396,9 @@ Mismatch
 The mismatch bench draws 40 samples with fixed seeds at the typical process, 2.7 V and -40 C,
 simulates the signal path once a sample (benches/mismatch.sp, the four drawn blocks from their
 extracted layouts) and takes both rejections from the chip model. In the CI run on commit
-c221c41 all 40 samples reached 28 dB on both images (the row asks for 38). The first image
-ranged from 33.1 to 61.6 dB (median 42.5 dB) and the second from 35.9 to 75.9 dB (median
-48.7 dB). The LO1 I/Q phase ranged from 87.90 to 91.34 degrees (standard deviation 0.60
+c77d89c all 40 samples reached 28 dB on both images (the row asks for 38). The first image
+ranged from 33.1 to 58.7 dB (median 42.5 dB) and the second from 35.7 to 75.9 dB (median
+48.3 dB). The LO1 I/Q phase ranged from 87.90 to 91.34 degrees (standard deviation 0.60
 degree), and the gain from 14.91 to 15.46 dB. In the least sample on the first image (33.1 dB)
 the two first-stage paths differ by 0.24 dB in gain and the LO1 phases lie 89.20 degrees
 apart. The first stage is read over 5 to 15 ns, where a mismatch sample's IF1 offset is still
@@ -475,13 +475,13 @@ model bench runs it at tt with LO1 running through that run as well, since the 5
 feedthrough on the IF1 nodes moves the first image by about 2 dB near 72 dB, and compares the
 model's first-image rejection with a 500 ns chain run read from 400 ns.
 
-In the CI run on commit c221c41 the model bench read the first image at 71.17 dB from the
+In the CI run on commit c77d89c the model bench read the first image at 71.17 dB from the
 model and 70.85 dB from the chain at tt, 0.32 dB apart against the 2 dB that the agreement row
-allows; its decks took 473 s of ngspice CPU. The same run's nominal mismatch decks (LO1 at
+allows; its decks took 904 s of ngspice CPU. The same run's nominal mismatch decks (LO1 at
 rest in the second stage) and chain runs compare as follows. The chain's first-image figures
 here are the floor of its 300 ns run, and the agreement row is held at tt only:
 
-.. list-table:: Model without mismatch against the chain (CI run on commit c221c41)
+.. list-table:: Model without mismatch against the chain (CI run on commit c77d89c)
    :header-rows: 1
 
    * - Corner
@@ -490,9 +490,9 @@ here are the floor of its 300 ns run, and the agreement row is held at tt only:
      - Second image, model
      - Second image, chain
    * - ss_cold
-     - 64.65 dB
+     - 64.40 dB
      - 64.25 dB
-     - 49.15 dB
+     - 49.44 dB
      - 49.52 dB
    * - tt
      - 71.33 dB
@@ -506,7 +506,7 @@ here are the floor of its 300 ns run, and the agreement row is held at tt only:
      - 50.70 dB
 
 The model's first image at ss_cold, about 3 dB optimistic on the two-block drawing, reads
-0.4 dB above the chain in this run; the cause has not been traced, and the LO1 feedthrough term
+0.15 dB above the chain in this run; the cause has not been traced, and the LO1 feedthrough term
 above is the first candidate.
 
 Layout
@@ -516,7 +516,7 @@ The LO1 quadrature network, the first mixer, the second mixer's four cores and t
 filter are drawn by klayout.db scripts (layout/CELL.py) with the kit's PCells; the pictures
 come from ``make pictures``. The blocks that are not drawn (bias, LO2 network, IF buffer and
 test mux) are simulated from their schematics with estimated wire loads. In the CI run on
-commit c221c41 every drawn block passed the kit's DRC and matched its schematic in LVS.
+commit c77d89c every drawn block passed the kit's DRC and matched its schematic in LVS.
 
 .. list-table::
    :header-rows: 1
@@ -559,8 +559,10 @@ Sign-off
 --------
 
 ``make test`` runs the unit tests and then ``signoff run`` on each configuration in signoff/.
-Only a run whose last line is SIGNOFF PASS is signed off. The CI run on commit c221c41 ended
+Only a run whose last line is SIGNOFF PASS is signed off. The CI run on commit c77d89c ended
 SIGNOFF PASS on all five configurations (the chip, and the four drawn blocks on their own with
 DRC, LVS and extraction), with all three planted faults of the chip and the four layout faults
-caught, in 83.2 CPU-minutes and 15 min 46 s on 8 cores. Pinned to two cores (commit 8448faf,
-documents only since) it took 44 min 11 s. signoff/pending is empty.
+caught, in 182.6 CPU-minutes and 32 min 27 s on 8 cores, on a day when the base commit took
+255.9 CPU-minutes against 109.6 on 23 December. The run on commit c221c41 had taken
+83.2 CPU-minutes and 15 min 46 s, and pinned to two cores (commit 8448faf, which changes only
+documents after c221c41) 44 min 11 s. signoff/pending is empty.

@@ -292,6 +292,10 @@ by Via1 cuts, so no part of a tail lies 10 um or more from a tie. The block keep
 68,799 um2, and its core balance at tt still reads 0.004 % (`signoff sim
 signoff/second_mixer.toml core_balance --corner tt`). In the extraction if2i_n gained 0.01 fF
 to ground and if2i_p 0.01 fF in all, and the other if1 and if2 nets kept their capacitances.
+In the CI run on commit c77d89c every row that simulates the whole chain read as before, while
+the second stage's core patterns at ss_cold moved by less than 1e-4 of the core gain. That moved
+the model's ss_cold images by 0.25 and 0.29 dB (64.40 and 49.44 dB) and the mismatch samples'
+least second image from 35.9 to 35.7 dB.
 
 Drawing the polyphase filter
 ----------------------------

@@ -23,10 +23,12 @@ test_en, tclk --> sequencer (SystemVerilog, d_cosim in the benches) ---------+
 
 ## Results
 
-The figures come from the CI run of 23 December 2026 on commit c221c41 (`.ci/run` in a fresh
+The figures come from the CI run of 24 December 2026 on commit c77d89c (`.ci/run` in a fresh
 clone beside a copy of shared/, empty HOME, 8 cores), which ended SIGNOFF PASS on all five
-configurations with every planted fault caught. The commits after it change only documents and
-comments, and the CI run on commit 4795764 read the same figure for every row.
+configurations with every planted fault caught. Every row that simulates the whole chain read
+as in the run on commit c221c41. The second mixer's substrate ties along its tails, new in
+c77d89c, moved the model's ss_cold images by 0.25 and 0.29 dB and the mismatch samples' least
+second image from 35.9 to 35.7 dB (design notes, drawing the second mixer).
 "Extracted core" means that lo1_quadrature, first_mixer, second_mixer and polyphase are
 simulated from their extracted layouts and the other blocks (bias, lo2_quadrature, if_buffer,
 test_mux) from their schematics with estimated wire loads and junction areas. doc/datasheet.rst
@@ -39,14 +41,14 @@ gives every corner, the model's figures and the curves.
 | Second-image (5.88 GHz) rejection | at least 30 dB | 49.5 dB | ss_cold (50.7 dB at ff_hot, 68.0 dB at tt) | met, extracted core |
 | Voltage conversion gain, RF pins to IF load | at least 8 dB | 13.3 dB | ff_hot (14.7 dB at tt, 15.2 dB at ss_cold) | met, extracted core |
 | Largest npn13G2 Vce in a Gilbert stack | at most 1.5 V | 1.03 V | ss_cold at 3.6 V, 125 C | met, extracted core |
-| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 33.1 and 35.9 dB) | met, model on extracted-core parameters |
+| Mismatch samples reaching 28 dB on both images | at least 38 of 40 | 40 of 40 | tt at 2.7 V, -40 C (least 33.1 and 35.7 dB) | met, model on extracted-core parameters |
 | Test-pin gain split against direct measurement | at most 0.2 dB | 0.026 dB | tt, worse of balanced and skewed, last 10 MHz period of each window | met, extracted core |
 | Test-pin phase split against direct measurement | at most 1 degree | 0.19 degree | tt, worse of balanced and skewed, last 10 MHz period of each window | met, extracted core |
 | Supply current at 3.3 V | at most 30 mA | 21.7 mA | tt | met, extracted core |
 | Input IP3 (stretch) | at least -10 dBm | -6.8 dBm | tt | met, extracted core |
 | Model first-image rejection against transistors | within 2 dB | 0.32 dB | tt (71.17 dB model, 70.85 dB chain) | met, model and extracted core |
-| Model first-image rejection without mismatch (own row) | at least 30 dB | 64.7 dB | ss_cold (71.3 dB at tt, 70.4 dB at ff_hot) | met, model |
-| Model second-image rejection without mismatch (own row) | at least 30 dB | 49.2 dB | ss_cold (50.9 dB at ff_hot, 67.4 dB at tt) | met, model |
+| Model first-image rejection without mismatch (own row) | at least 30 dB | 64.4 dB | ss_cold (71.3 dB at tt, 70.4 dB at ff_hot) | met, model |
+| Model second-image rejection without mismatch (own row) | at least 30 dB | 49.4 dB | ss_cold (50.9 dB at ff_hot, 67.4 dB at tt) | met, model |
 | Sequencer bench errors, reset unknowns, flow violations | 0 each | 0, 0, 0 | RTL, gate netlist, stock flow | met, logic |
 | Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 9.02 ns and 0.145 ns | 66.7 MHz tclk | met, logic |
 
@@ -72,10 +74,10 @@ commit named beside it:
 
 | Block | Row | Worst | Area | Run |
 |---|---|---|---|---|
-| lo1_quadrature | quadrature error at the limiter outputs, loaded by the first mixer, at most 0.5 degree | 0.171 degree (ff_hot) | 31,432 um2 | c221c41 |
-| first_mixer | first-image rejection that the pair's own split allows, one LO phase into both cells, at least 48 dB | 78.9 dB (ss_cold) | 18,482 um2 | c221c41 |
-| second_mixer | larger core gain pattern B or D, at most 0.2 % | 0.004 % (ff_hot) | 68,799 um2 | c221c41 |
-| polyphase | sequence rejection at 10 MHz, at least 45 dB | 49.7 dB (ff_hot; 76.1 dB at tt) | 106,860 um2 | c221c41 |
+| lo1_quadrature | quadrature error at the limiter outputs, loaded by the first mixer, at most 0.5 degree | 0.171 degree (ff_hot) | 31,432 um2 | c77d89c |
+| first_mixer | first-image rejection that the pair's own split allows, one LO phase into both cells, at least 48 dB | 78.9 dB (ss_cold) | 18,482 um2 | c77d89c |
+| second_mixer | larger core gain pattern B or D, at most 0.2 % | 0.004 % (ff_hot) | 68,799 um2 | c77d89c |
+| polyphase | sequence rejection at 10 MHz, at least 45 dB | 49.7 dB (ff_hot; 76.1 dB at tt) | 106,860 um2 | c77d89c |
 
 ![LO1 quadrature network](doc/lo1_quadrature_layout.png)
 ![first mixer](doc/first_mixer_layout.png)
@@ -107,7 +109,9 @@ Both runs were made on 23 December 2026 on this 8-core machine (the base while s
 benches ran beside it in its first minutes). The base commit run the day before on the same
 machine took 108.7 CPU-minutes (76.5 % against that one), and commit 47ea066, which differs
 only in the second mixer's DC wiring, took 80.1 CPU-minutes and 14 min 58 s (73.0 %). Two runs
-of one commit on this machine have spread by up to 10 %. The whole-chip runs sit on their step caps, so their cost is
+of one commit on this machine have spread by up to 10 %. On 24 December 2026 the same machine
+ran about twice as slow: the base took 255.9 CPU-minutes and 43 min 5 s, and commit c77d89c
+182.6 CPU-minutes and 32 min 27 s (71.4 %). The whole-chip runs sit on their step caps, so their cost is
 the step count times the cost of one step, and a step is mostly device evaluation: a PSP MOS
 device costs about four times a kit resistor and twice an npn13G2. The test mux held 60 of the
 chip's 115 MOS devices, and the LO1 network 28 (design notes, fewer devices in every
