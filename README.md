@@ -28,7 +28,8 @@ clone beside a copy of shared/, empty HOME, 8 cores), which ended SIGNOFF PASS o
 configurations with every planted fault caught. Every row that simulates the whole chain read
 as in the run on commit c221c41. The second mixer's substrate ties along its tails, new in
 c77d89c, moved the model's ss_cold images by 0.25 and 0.29 dB and the mismatch samples' least
-second image from 35.9 to 35.7 dB (design notes, drawing the second mixer).
+second image from 35.9 to 35.7 dB (design notes, drawing the second mixer). The CI run on
+commit 2d416ef, which changes only documents after c77d89c, read the same figure for every row.
 "Extracted core" means that lo1_quadrature, first_mixer, second_mixer and polyphase are
 simulated from their extracted layouts and the other blocks (bias, lo2_quadrature, if_buffer,
 test_mux) from their schematics with estimated wire loads and junction areas. doc/datasheet.rst
@@ -111,7 +112,8 @@ machine took 108.7 CPU-minutes (76.5 % against that one), and commit 47ea066, wh
 only in the second mixer's DC wiring, took 80.1 CPU-minutes and 14 min 58 s (73.0 %). Two runs
 of one commit on this machine have spread by up to 10 %. On 24 December 2026 the same machine
 ran about twice as slow: the base took 255.9 CPU-minutes and 43 min 5 s, and commit c77d89c
-182.6 CPU-minutes and 32 min 27 s (71.4 %). The whole-chip runs sit on their step caps, so their cost is
+182.6 CPU-minutes and 32 min 27 s (71.4 %). Commit 2d416ef, run straight after, took
+201.2 CPU-minutes and 35 min 36 s (78.6 %). The whole-chip runs sit on their step caps, so their cost is
 the step count times the cost of one step, and a step is mostly device evaluation: a PSP MOS
 device costs about four times a kit resistor and twice an npn13G2. The test mux held 60 of the
 chip's 115 MOS devices, and the LO1 network 28 (design notes, fewer devices in every
